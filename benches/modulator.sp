@@ -1,0 +1,90 @@
+Baciq transistor modulator: 288 cycles at 16 MHz, coherent -6 dBFS complex tone at 4.125 MHz, last 256 analysed
+* The whole circuit as transistors: every analog leaf, the clock generator and the synthesised sequencer (kit
+* standard cells). Sample n starts at CLK's rising edge t_n = 10 ns + n * 62.5 ns (n = 0..287); the sequencer
+* registers OUTI(n), OUTQ(n) on the falling edge inside sample n. The post-processing (python3 -m
+* baciq.post_modulator) reads streams.txt at t_n + T, analyses n = 32..287 (256 samples, tone at bin 66, band bins
+* 60-68, periodic Hann window) and prints sndr_db and tone_dbfs.
+* Sources are the bench's: each feeds the modulator through a source impedance with real edges. The input is a
+* complex tone I = 0.2 cos(wt), Q = 0.2 sin(wt) volts differential (-6 dBFS of the 0.4 V full scale) from a 200 Ohm
+* source a side (a mixer's output), common mode VCMI. Common-mode nodes start from .ic at their targets
+* (design-review DR14): the OTAs' outputs and summing nodes, and their CMFB control nodes.
+
+.param vdd=1.2
+.param tper=62.5n t0=10n ftone=4.125meg acm=0.1
+.param tstop={t0 + 289*tper}
+
+.include ../spice/baciq_mod.spice
+* The leaves (build/xschem) and the kit's standard cells are supplied by signoff; `signoff sim` runs this deck.
+
+* ---- supply (measured) and bench references, each through a small source resistance
+VDD vddsrc 0 {vdd}
+RVDD vddsrc vdd 0.5
+VCMI vcmisrc 0 0.2
+RCMI vcmisrc vcmi 10
+VCMX vcmxsrc 0 0.8
+RCMX vcmxsrc vcmx 10
+VCMO vcmosrc 0 0.25
+RCMO vcmosrc vcmo 10
+VREFP vrefpsrc 0 0.8
+RREFP vrefpsrc vrefp 10
+VREFN vrefnsrc 0 0.4
+RREFN vrefnsrc vrefn 10
+IBIAS 0 ibias 10u
+
+* ---- clock: 100 ps edges, 50% at t0 + n*tper (rising) and t0 + (n + 1/2)*tper (falling), through 50 Ohm
+VCLK clksrc 0 PULSE(0 {vdd} {t0 - 50p} 100p 100p {tper/2 - 100p} {tper})
+RCLK clksrc clk 50
+* reset released in the Phi2 of sample 0; TEST = 00 (normal swapping); trim code 8
+VRST rstsrc 0 PWL(0 0 30n 0 30.1n {vdd})
+RRST rstsrc rstn 1k
+VT1 test1 0 0
+VT0 test0 0 0
+VTR3 trim3 0 {vdd}
+VTR2 trim2 0 0
+VTR1 trim1 0 0
+VTR0 trim0 0 0
+
+* ---- the complex input tone through 200 Ohm a side
+VIP iipsrc 0 SIN(0.2 {acm} {ftone} 0 0 90)
+VIN iinsrc 0 SIN(0.2 {-acm} {ftone} 0 0 90)
+VQP iqpsrc 0 SIN(0.2 {acm} {ftone} 0 0 0)
+VQN iqnsrc 0 SIN(0.2 {-acm} {ftone} 0 0 0)
+RIP iipsrc inip 200
+RIN iinsrc inin 200
+RQP iqpsrc inqp 200
+RQN iqnsrc inqn 200
+
+XMOD vdd 0 inip inin inqp inqn vcmi vcmx vcmo vrefp vrefn ibias clk rstn test1 test0
++ trim3 trim2 trim1 trim0 outi outq baciq_mod
+* the outputs drive a bench load (an output buffer's input)
+CLI outi 0 10f
+CLQ outq 0 10f
+
+* OTA outputs and summing nodes, and the OTAs' switched-capacitor CMFB control nodes (output sinks VC,
+* first-stage sinks VC1), which are held only by charge
+.ic v(xmod.oa1p)=0.25 v(xmod.oa1n)=0.25 v(xmod.ob1p)=0.25 v(xmod.ob1n)=0.25
++ v(xmod.xbe.oa2p)=0.25 v(xmod.xbe.oa2n)=0.25 v(xmod.xbe.ob2p)=0.25 v(xmod.xbe.ob2n)=0.25
++ v(xmod.xfe.sap)=0.8 v(xmod.xfe.san)=0.8 v(xmod.xfe.sbp)=0.8 v(xmod.xfe.sbn)=0.8
++ v(xmod.xbe.sap2)=0.8 v(xmod.xbe.san2)=0.8 v(xmod.xbe.sbp2)=0.8 v(xmod.xbe.sbn2)=0.8
++ v(xmod.xfe.xotaa.vc)=0.41 v(xmod.xfe.xotab.vc)=0.41 v(xmod.xbe.xotaa.vc)=0.41 v(xmod.xbe.xotab.vc)=0.41
++ v(xmod.xfe.xotaa.vc1)=0.39 v(xmod.xfe.xotab.vc1)=0.39 v(xmod.xbe.xotaa.vc1)=0.37 v(xmod.xbe.xotab.vc1)=0.37
+
+.tran 0.1n {tstop}
+.save v(outi) v(outq) i(VDD) i(VREFP) i(VREFN) i(VCMX) i(VCMO) i(VCMI) v(ibias)
+
+* supply power over the analysed samples (VDD only); reference and bias currents beside it
+.meas tran ivdd avg i(VDD) from={t0 + 32*tper} to={t0 + 288*tper}
+.meas tran power_mw param='-ivdd*vdd*1000'
+.meas tran irefp avg i(VREFP) from={t0 + 32*tper} to={t0 + 288*tper}
+.meas tran irefn avg i(VREFN) from={t0 + 32*tper} to={t0 + 288*tper}
+.meas tran vbias avg v(ibias) from={t0 + 32*tper} to={t0 + 288*tper}
+.meas tran irefp_ua param='-irefp*1e6'
+.meas tran irefn_ua param='-irefn*1e6'
+.meas tran pbias_uw param='vbias*10u*1e6'
+
+.control
+set num_threads=1
+run
+wrdata streams.txt v(outi) v(outq)
+.endc
+.end

@@ -1,0 +1,13 @@
+# Clock generator: Phi2 shortened to 26.07 ns by the three-step end of Phi1
+
+Seen: hand run of bench clkgen at ss_cold, after the end of Phi1 was split into P1EE, P1E and P1 (one short delay
+cell, baciq_g_dlys, between each): p2_width_ns = 26.07, against the architecture's 26 ns; tt gave 27.85 (28.39
+before the split).
+
+Cause: P1 now turns off two short cells after CLK falls instead of one long cell (0.9 ns more at ss_cold), and P2
+still starts two long cells after P1 turns off and stops as soon as CLK rises. P1 kept 30.3 ns at ss_cold.
+
+Fix: CLK reaches the P2 gate through one short cell (ckd), so P2 turns off about 0.5-1 ns after CLK rises and P1
+starts that much later; P2's start, which waits for d1 several nanoseconds after CLK falls, does not move.
+P2 = 26.99 ns and P1 = 29.38 ns at ss_cold (hand run). The comparators still fire on CKC at CLK's rise, now
+0.8-1.6 ns before P2 turns off instead of 0.3-0.7 ns.
