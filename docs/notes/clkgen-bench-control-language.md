@@ -20,3 +20,5 @@ Two more, avoided when the deck was revised for the no-float exchange (H, V cont
   The deck's loops switch on numbers (foreach grp 1 2 3; a list of 1 and 0 for rising and falling).
 - "f_$ma[$&im][i]" (a list element naming a vector, then an index into it) is not read as meant; the deck first
   copies the vector (let fa = f_$ma[$&im]) and indexes the copy, and fills a fixed vector (ct) before naming it.
+  (The list of 1 and 0, f_$ma[$&im] and ct were in the make-before-break checks, since replaced by break_ns and
+  float_ns; the select-gap groups and the pair loop still work this way.)

@@ -9,5 +9,8 @@ still starts two long cells after P1 turns off and stops as soon as CLK rises. P
 
 Fix: CLK reaches the P2 gate through one short cell (ckd), so P2 turns off about 0.5-1 ns after CLK rises and P1
 starts that much later; P2's start, which waits for d1 several nanoseconds after CLK falls, does not move.
-P2 = 26.99 ns and P1 = 29.38 ns at ss_cold (hand run). The comparators still fire on CKC at CLK's rise, now
-0.8-1.6 ns before P2 turns off instead of 0.3-0.7 ns.
+signoff sim clkgen with the final sizes: P2 = 26.97 ns and P1 = 29.36 ns at ss_cold, P2 = 28.44 ns at tt. The
+comparators still fire on CKC at CLK's rise, now 0.75-1.55 ns before P2 turns off instead of 0.3-0.7 ns.
+The three steps were made for a make-before-break hand-over of the feedback capacitor between P1E and P1, since
+replaced (docs/notes/clkgen-exchange-hand-over.md). They stay: the reset switches open first, then the samplers'
+summing sides, then P1.

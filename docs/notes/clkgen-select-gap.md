@@ -9,4 +9,4 @@ been off for the full non-overlap.
 
 Fix: the latches are clocked by the loaded phases themselves (P1/P1B for S, E2, SH1 and the halves' sign and
 decision; P2/P2B for E1 and SH). A select now changes one latch delay after its phase turns on, so the gap is the
-non-overlap plus that delay (1.51 ns at ff_hot, final sizes).
+non-overlap plus that delay (1.51 ns at ff_hot; the same after the P1EE/P1E/P1 revision).
