@@ -17,8 +17,11 @@ Baciq transistor modulator: 288 cycles at 16 MHz, coherent -6 dBFS complex tone 
 * The leaves (build/xschem) and the kit's standard cells are supplied by signoff; `signoff sim` runs this deck.
 
 * ---- supply (measured) and bench references, each through a small source resistance
+* VDD: an ideal bench supply (its source resistance at ngspice's floor, 1e-12 Ohm) with 1 nF at the pad. Through
+* 0.5 Ohm or 1 mOhm the run stopped on 'timestep too small' at node vdd (docs/notes/modulator-supply-timestep.md).
 VDD vddsrc 0 {vdd}
-RVDD vddsrc vdd 0.5
+RVDD vddsrc vdd 1e-12
+CVDD vdd 0 1n
 VCMI vcmisrc 0 0.2
 RCMI vcmisrc vcmi 10
 VCMX vcmxsrc 0 0.8
@@ -69,7 +72,13 @@ CLQ outq 0 10f
 + v(xmod.xfe.xotaa.vc)=0.41 v(xmod.xfe.xotab.vc)=0.41 v(xmod.xbe.xotaa.vc)=0.41 v(xmod.xbe.xotab.vc)=0.41
 + v(xmod.xfe.xotaa.vc1)=0.39 v(xmod.xfe.xotab.vc1)=0.39 v(xmod.xbe.xotaa.vc1)=0.37 v(xmod.xbe.xotab.vc1)=0.37
 
-.tran 0.1n {tstop}
+* KLU: the default sparse solver spent most of a run refactoring this matrix (docs/notes/modulator-run-time.md);
+* a 2 ns maximum step, which the truncation-error control shortens at every edge. Trapezoidal integration and
+* reltol 1e-3 here (the other benches keep gear and 1e-4): device evaluation of about 1,800 PSP transistors is 90% of
+* the run, and these settings take a third of the time points (docs/notes/modulator-run-time.md).
+* itl4 = 25: up to 25 Newton iterations at a time point before the step is cut (ngspice's default is 10).
+.option klu method=trap reltol=1e-3 itl4=25
+.tran 0.1n {tstop} 0 2n
 .save v(outi) v(outq) i(VDD) i(VREFP) i(VREFN) i(VCMX) i(VCMO) i(VCMI) v(ibias)
 
 * supply power over the analysed samples (VDD only); reference and bias currents beside it
@@ -86,5 +95,7 @@ CLQ outq 0 10f
 set num_threads=1
 run
 wrdata streams.txt v(outi) v(outq)
+* quit here: in batch mode ngspice would otherwise run the .tran once more after .endc
+quit
 .endc
 .end

@@ -130,6 +130,8 @@ def _plot(table, path, sndr, tone):
         matplotlib.use("Agg")
         import matplotlib.pyplot as plt
     except ImportError:
+        print("post_modulator: spectrum.png not drawn: matplotlib is not installed (spectrum.txt is written)",
+              file=sys.stderr)
         return
     fig, ax = plt.subplots(figsize=(5, 3), dpi=100)
     ax.plot(table[:, 1] / 1e6, table[:, 2], lw=0.8)

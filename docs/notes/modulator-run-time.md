@@ -1,12 +1,21 @@
-# Modulator deck: run time dominated by the sparse solver's factorisation
+# Modulator deck: run time
 
 Seen: the first modulator decks ran at about 25 s a clock cycle at the typical corner on one thread, several hours
 for 289 cycles. ngspice's rusage showed the matrix factorisation taking 322 s of a 393 s analysis (4 cycles), and
-the time step pinned at the deck's 0.1 ns step.
+the time step pinned at the deck's 0.1 ns step. With the real clock generator in place of a stand-in of kit cells,
+the deck with KLU ran at 45 s a cycle (signoff sim, tt, ten cycles), about 3.6 hours for the bench.
 
-Cause: ngspice's default sparse solver refactors a matrix of several thousand nodes with poor fill-in at every
-iteration; and with tstep = 0.1 ns and no maximum step, ngspice caps every step at tstep.
+Cause: (1) ngspice's default sparse solver refactors a matrix of several thousand nodes with poor fill-in at every
+iteration; and with tstep = 0.1 ns and no maximum step, ngspice caps every step at tstep. (2) Then device
+evaluation: rusage of a three-cycle run gave 134 s of matrix load in a 147 s transient, for 1,780 PSP transistors
+(clock generator 804, sequencer 292, the two stages and comparators 666, bias 18), 2,066 accepted and 782 rejected
+time points, 5.4 iterations a point. The points crowd into the 5 ns after each clock edge, where the clock
+generator's chains of gates switch one after another.
 
-Fix: the modulator deck asks for KLU (.option klu; factorisation fell to 2 s on the same run) and gives the
-transient a 2 ns maximum step (.tran 0.1n tstop 0 2n), which the truncation-error control still shortens at every
-edge. The run time is timed at the typical corner and set in the bench's minutes.
+Fix: (1) the deck asks for KLU (.option klu; factorisation fell to 2 s on the same run) and gives the transient a
+2 ns maximum step (.tran 0.1n tstop 0 2n). (2) The deck integrates by the trapezoidal rule at reltol 1e-3 (the other
+benches keep gear and 1e-4). The three-cycle run (1 nF supply decoupling, docs/notes/modulator-supply-timestep.md)
+took 159 s at gear and 1e-4, 98 s at gear and 3e-4, 71 s at gear and 1e-3, and 47 s at the trapezoidal rule and
+1e-3 (498 accepted points). Gear and reltol 3e-4 or 1e-3 without the decoupling stopped at the first clock edge. A
+full run at the trapezoidal rule and reltol 3e-4 is the cross-check of the chosen tolerance (its SNDR is in the
+datasheet). The bench's minutes are set from the timed run at tt.
