@@ -11,6 +11,7 @@ Baciq first-stage cubic error: one half's stage 1 taking an input charge at four
 * -3f of c3 h^3 / 4, so
 *   cubic_dbc = 20 log10 | (o(2h) - 2 o(h)) / (4 (8 o(h) - o(2h))) |    (the -3f product against the tone, dBc)
 *   gain_a1   = c1 (the input's gain into x, a1 = 0.18 by design, sign of the straight I path)
+* The deck writes the four outputs to cubic.txt; python3 -m baciq.post_cubic computes and prints both figures.
 * Fifth-order terms fold into c3 here (an estimate from four points). It is a DC measure: the input's tracking
 * through 0.5 pF and about 0.65 kOhm (0.3 ns) is complete long before the plate opens.
 * The circuit is benches/stage1.inc, the settle bench's, with tx = 0 (nothing is stretched); only sample 0's Phi2
@@ -46,11 +47,7 @@ reset
 tran 20p 575n uic
 let xd = v(op) - v(on)
 meas tran xp2 find xd at=561.5n
-let o1 = (tran3.xp1 - tran2.xm1)/2
-let o2 = (xp2 - tran1.xm2)/2
-let gain_a1 = (8*o1 - o2)/(6*0.2)
-print gain_a1
-let cubic_dbc = 20*log10(abs((o2 - 2*o1)/(4*(8*o1 - o2))))
-print cubic_dbc
+* the four values for the post-processing (python3 -m baciq.post_cubic), which prints gain_a1 and cubic_dbc
+print tran1.xm2 tran2.xm1 tran3.xp1 xp2 > cubic.txt
 .endc
 .end
