@@ -14,8 +14,9 @@ generator's chains of gates switch one after another.
 
 Fix: (1) the deck asks for KLU (.option klu; factorisation fell to 2 s on the same run) and gives the transient a
 2 ns maximum step (.tran 0.1n tstop 0 2n). (2) The deck integrates by the trapezoidal rule at reltol 1e-3 (the other
-benches keep gear and 1e-4). The three-cycle run (1 nF supply decoupling, docs/notes/modulator-supply-timestep.md)
+benches keep gear and 1e-4). The three-cycle run (1 nF supply decoupling, docs/notes/modulator-timestep-too-small.md)
 took 159 s at gear and 1e-4, 98 s at gear and 3e-4, 71 s at gear and 1e-3, and 47 s at the trapezoidal rule and
 1e-3 (498 accepted points). Gear and reltol 3e-4 or 1e-3 without the decoupling stopped at the first clock edge. A
-full run at the trapezoidal rule and reltol 3e-4 is the cross-check of the chosen tolerance (its SNDR is in the
-datasheet). The bench's minutes are set from the timed run at tt.
+full run at the trapezoidal rule and reltol 3e-4, meant as the cross-check of the chosen tolerance, was stopped
+unfinished to free its core; the cross-check is still open. The whole run at tt took 57.5 minutes with seven other
+runs on the machine's eight cores; the bench's minutes (90) leave about half again.
