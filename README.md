@@ -1,0 +1,120 @@
+# Baciq
+
+Baciq is a second-order complex bandpass switched-capacitor delta-sigma modulator on IHP SG13G2. It is the converter
+of a low-IF WLAN/Bluetooth receiver: a 16 MHz clock, a 500 kHz band centred at fs/4 = 4 MHz, NTF (z - j)^2, one-bit
+I and Q streams, 1.2 V (1.08-1.32 V), -40 to 85 C, 0.4 V differential full scale. Its technique is I/Q path
+swapping. Two identical halves trade the I and Q roles every sample through MOS multiplexers, with the feedback
+polarity chopped each sample, and the sequencer de-swaps their decisions. No I path crosses a Q path, and
+half-to-half mismatch moves out of band. The technique follows "Complex Bandpass Delta-Sigma AD Modulator
+Architecture without I, Q-Path Crossing Layout" (H. San et al., IEICE Transactions on Fundamentals, vol. E89-A,
+no. 4, 2006), sections 4 and 5.
+
+```
+INIP/ININ --[C_inI 0.5p, straight, trim tied at code 8]--+         +-- half A: A1 (C_out/C_CP exchange, DAC1) -> A2 (exchange, DAC2) -> CMP_A --+
+                                                          +-MUX(SEL)-+                                                                            +-> SEQ: de-swap -> OUTI OUTQ
+INQP/INQN --[C_inQ 0.5p, crossed, TRIM3..0 array]--------+         +-- half B: B1 .................................................... CMP_B --+
+CLK -> CLKGEN (phases, retimed selects, drivers) <- SEQ (SEL SIGA SIGB EXC SHORT) <- TEST1..0, RSTN
+IBIAS -> BIAS (wide-swing cascoded mirrors) -> four OTAs;   VREFP VREFN VCMI VCMX VCMO: bench references
+```
+
+## Results
+
+Figures of the schematic (transistor runs, `signoff sim`, one thread) and of the reference loop (Python). Nothing
+here is from an extracted layout: the first stage is not drawn yet. signoff/pending lists every row not met or not
+built; docs/datasheet.md has the full table and the spectrum.
+
+| figure | limit | value | run, corner, source |
+|---|---|---|---|
+| transistor modulator SNDR, -6 dBFS tone at 4.125 MHz (function_tt) | >= 40 dB | 48.98 dB | modulator, tt, schematic (signoff sim of benches/modulator.sp at tt, 2026-12-20, post-processed by python3 -m baciq.post_modulator) |
+| transistor modulator tone | (-6 dBFS applied) | -8.18 dBFS (the signal gain a1/b1 = 0.775 is -2.2 dB) | same run |
+| supply power, VDD only (power) | <= 4.5 mW | not measured: the deck's supply current reads wrong (-3.09 mW printed); about 2.9 mW summed from block runs (OTAs, clock generator, comparators; sequencer and bias not counted) | same run; block runs ota_stb, clkgen, cmp at tt (signoff sim, 2026-12-20); pending |
+| modulator run time, one thread | (plan: 15-45 min a corner) | 57.5 min, with seven other runs on eight cores | same run, timed |
+| modulator SNDR at the other corners (function) | >= 40 dB | ss_cold: stopped at 4.20 us on 'timestep too small'; ss_hot, ff_hot: not run to the end with this deck | modulator, schematic (signoff sim, 2026-12-20); pending |
+| OTA phase margin, DM, both phases (ota_pm) | >= 55 deg | 64.3 deg (worst of four loops) | ota_stb, tt, schematic (signoff sim, 2026-12-20) |
+| OTA phase margin, CM (ota_cm_pm) | >= 55 deg | 98.6 deg | same run |
+| first-stage settling, sigma = -1 step (settling) | <= 0.1% extracted | 0.0045% | settle, tt, schematic (signoff sim, 2026-12-20); not extracted |
+| select gap (project's row) | >= 1 ns | 2.01 ns | clkgen, tt, schematic (signoff sim, 2026-12-20) |
+| comparator decision at 1 mV (project's row) | <= 2 ns | 0.48 ns | cmp, tt, schematic (signoff sim, 2026-12-20) |
+| first stage's cubic error, -3f product of a -6 dBFS complex tone | (none; for the model) | -125 dBc (at the simulator's accuracy) | cubic, tt, schematic (signoff sim, 2026-12-20) |
+| SNDR at -6 dBFS, worst record (model_sndr) | >= 56 dB, model | 52.05 dB | reference loop, coefficient search (Python); the model is not built |
+
+The spectrum of that run (the tone at +4.125 MHz, the noise shaped to a notch at +4 MHz; drawn by
+python3 -m baciq.post_modulator):
+
+![Spectrum of the transistor modulator at tt](docs/modulator_spectrum_tt.png)
+
+The deck needs its supply through a resistance at ngspice's floor to run all 288 cycles; with other settings ngspice
+stopped part-way on 'timestep too small', which is not solved yet (docs/notes/modulator-timestep-too-small.md). The
+same setting makes the supply current that ngspice reports wrong, so the power row is open.
+
+## Two commands
+
+    make modulator    # the transistor modulator at the typical corner: its figures, then its spectrum
+    make test         # the Python tests, then the whole sign-off: signoff run signoff/baciq.toml
+
+`make modulator` builds the netlists and runs `signoff sim signoff/baciq.toml modulator --corner tt`. It prints
+sndr_db, tone_dbfs and power_mw (VDD only), with the reference currents and the bias pin's power beside them, and
+leaves the spectrum as spectrum.png and spectrum.txt in build/modulator_tt/spec/modulator/tt. One run took
+57.5 minutes on one thread at tt.
+
+`make test` is what CI calls (.ci/run). It needs `signoff`, the project's tested sign-off command, which is
+installed on the machine (`signoff help`). Only a last line of SIGNOFF PASS is signed off. Until every row is met,
+`signoff run` ends SIGNOFF OPEN: everything that failed is on the list of open items, signoff/pending, which CI
+prints. The project's limits are the specification's, locked in signoff/baciq.limits.toml (an equal copy of the
+lock, never edited).
+
+Tools used: ngspice 45, xschem, Yosys (read_slang), Python 3.11 with numpy and scipy (pytest and matplotlib for the
+tests and plots), and the IHP SG13G2 kit under $PDK_ROOT.
+
+## The loop
+
+Reference loop (conventional, cross-coupled), in full-scale units (0 dBFS is a complex tone of amplitude 1):
+
+    x1(n+1) = j [ x1(n) + a1 u(n) - b1 v(n) ]
+    x2(n+1) = j [ x2(n) + a2 x1(n) - b2 v(n) ]        v(n) = sgn Re x2(n) + j sgn Im x2(n)
+
+The swapped loop is the circuit. Each half updates from its own state and its own comparator: h(n+1) = sigma_h(n)
+[bracket], with sigma = +1 in the I role and -1 in the Q role. Every charge that enters a half's summing node takes
+that half's sigma: the carried state, the input (the Q input capacitors are wired crossed), the DAC, and in stage 2
+the sample of x1. python/baciq/loops.py writes both loops, the swapped one charge by charge with every sign as the
+circuit applies it, and tests/test_loops.py shows that they give identical streams.
+
+Coefficient search (`python3 -m baciq.search`, about 15 minutes on one core; result in python/baciq/coefficients.toml,
+reference loop). Its records: states clipped at +-1.0 full scale; 16,384-sample records; four tone bins, one of them
+48 kHz above 4 MHz; three phases; the noise budget; a +-3% coefficient spread. It admits only points that convert a
+sustained 0 dBFS tone without overload.
+
+| figure | value |
+|---|---|
+| chosen point | a1/b1 = 0.775, b2/(2 a2 b1) = 1.0 |
+| scale | a1 = 0.18, b1 = 0.232, a2 = 0.705, b2 = 0.327 |
+| worst-record SNDR at -6 dBFS | 52.05 dB (SQNR 51.86 dB), against the model row's 56 dB: the row's first recorded attempt toward out-of-reach |
+| maximum stable amplitude | 0.0 dBFS (+0.5 dBFS overloads a record) |
+| recovery to within 1 dB of its SNDR | 184 samples after a 0 dBFS burst, 212 after +3 dBFS |
+| capacitor ratios | C_in 0.5 pF, C_out = C_CP 2.78 pF, C_D1 0.323 pF, C_out2 0.5 pF, C_a2 0.352 pF, C_D2 0.082 pF |
+
+## Blocks
+
+| block | file | what it is |
+|---|---|---|
+| OTA1, OTA2 | xschem/baciq_ota1.sch, baciq_ota2.sch | fully differential two-stage Miller OTAs: NMOS input pair folded into PMOS cascodes, PMOS common-source second stage, switched-capacitor CMFB on the output and on the first stage |
+| CMP | xschem/baciq_cmp.sch | StrongARM latch with PMOS inputs and an SR latch |
+| SW | xschem/baciq_tg.sch | the unit transmission gate (NMOS 1u, PMOS 2u, L 0.13u); instances scale it with m |
+| BIAS | xschem/baciq_bias.sch | wide-swing cascoded mirrors from the 10 uA bench current |
+| CLKGEN | xschem/baciq_clkgen.sch (and baciq_g_*) | non-overlapping phases, the retiming latches of every select, the exchange and sign decoding, drivers |
+| TRIM | xschem/baciq_trim.sch | binary array of 2.13 fF cap_cmim units on the Q input capacitors (code 0-15, -3.0% to +3.4% of C_in) |
+| stage | spice/baciq_stage.spice | the switched-capacitor network around one OTA: the C_out/C_CP exchange and the one-bit DAC |
+| FE | spice/baciq_fe.spice | input capacitors fixed to I and Q, the input multiplexer, stage 1 of both halves |
+| BE | spice/baciq_be.spice | stage 2 of both halves and the comparators |
+| MOD | spice/baciq_mod.spice | the whole modulator with the ports of the architecture's section 3 (plus RSTN) |
+| SEQ | rtl/baciq_seq.sv | the swap and chop sequencer, its TEST decode and the de-swap; `make seq` synthesises it with Yosys to the kit's cells (flow/synth.tcl) and writes the cell netlist as SPICE (flow/netlist_spice.py), which the modulator deck runs |
+
+Benches (benches/, plain ngspice decks run by `signoff sim`): modulator, settle, ota_stb, clkgen, cmp, cubic. Design
+failures met on the way, with cause and fix, are in docs/notes/; the review table is docs/review.md; the datasheet
+is docs/datasheet.md.
+
+## What is not built yet
+
+The real-number SystemVerilog model and its block runs (model_sndr, model_image and the stretch rows), the
+sequencer's self-checking bench and reset test, the sequencer's OpenROAD flow, the drawn and extracted first stage,
+and the closing of the slow and fast corners. Each stands in signoff/pending with its reason.
