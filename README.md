@@ -32,10 +32,10 @@ built; docs/datasheet.md has the full table and the spectrum.
 | modulator SNDR at the other corners (function) | >= 40 dB | ss_cold: stopped at 4.20 us on 'timestep too small'; ss_hot, ff_hot: not run to the end with this deck | modulator, schematic (signoff sim, 2026-12-20); pending |
 | OTA phase margin, DM, both phases (ota_pm) | >= 55 deg | 64.3 deg (worst of four loops) | ota_stb, tt, schematic (signoff sim, 2026-12-20) |
 | OTA phase margin, CM (ota_cm_pm) | >= 55 deg | 98.6 deg | same run |
-| first-stage settling, sigma = -1 step (settling) | <= 0.1% extracted | 0.0045% | settle, tt, schematic (signoff sim, 2026-12-20); not extracted |
+| first-stage settling, sigma = -1 step (settling) | <= 0.1% extracted | 0.0045% at tt; 0.035% at ss_hot, the worst of four corners | settle, schematic (signoff sim, 2026-12-20); not extracted |
 | select gap (project's row) | >= 1 ns | 2.01 ns | clkgen, tt, schematic (signoff sim, 2026-12-20) |
 | comparator decision at 1 mV (project's row) | <= 2 ns | 0.48 ns | cmp, tt, schematic (signoff sim, 2026-12-20) |
-| first stage's cubic error, -3f product of a -6 dBFS complex tone | (none; for the model) | -125 dBc (at the simulator's accuracy) | cubic, tt, schematic (signoff sim, 2026-12-20) |
+| first stage's cubic error, -3f product of a -6 dBFS complex tone | (none; for the model) | -125 dBc at tt (at the simulator's accuracy); -90 dBc at ss_cold, the worst of four corners | cubic, schematic (signoff sim, 2026-12-20) |
 | SNDR at -6 dBFS, worst record (model_sndr) | >= 56 dB, model | 52.05 dB | reference loop, coefficient search (Python); the model is not built |
 
 The spectrum of that run (the tone at +4.125 MHz, the noise shaped to a notch at +4 MHz; drawn by

@@ -42,10 +42,10 @@ Conditions: 1.2 V, 27 C, tt models unless named; -6 dBFS complex tone at +4.125 
 | OTA phase margin, CM | >= 55 deg | 98.6-100.8 deg | same run |
 | OTA1, OTA2 unity-gain frequency in Phi2 | | 271 MHz, 201 MHz | same run |
 | OTA1, OTA2 supply current (each) | | 825 uA, 321 uA | same run |
-| first-stage settling, sigma = -1 step, 25 ns after Phi2 starts | <= 0.1% (extracted) | 0.0041% and 0.0045% (the two signs) | settle, schematic, tt (signoff sim, 2026-12-20); not extracted |
+| first-stage settling, sigma = -1 step, 25 ns after Phi2 starts | <= 0.1% (extracted) | 0.0041% and 0.0045% (the two signs) at tt; 0.026% ss_cold, 0.035% ss_hot, 0.019% ff_hot | settle, schematic (signoff sim, 2026-12-20); not extracted |
 | comparator decision at 1 mV | <= 2 ns (project's row) | 0.48 ns | cmp, schematic, tt (signoff sim, 2026-12-20) |
 | comparator offset | | -0.02 mV (nominal, no mismatch) | same run |
-| first stage's cubic error: the -3f product of a -6 dBFS complex tone, input switches included (DC, four points) | | -125 dBc, at the simulator's accuracy: no cubic error that the four points resolve | cubic, schematic, tt (signoff sim, 2026-12-20) |
+| first stage's cubic error: the -3f product of a -6 dBFS complex tone, input switches included (DC, four points) | | -125 dBc at tt, at the simulator's accuracy; -90 dBc ss_cold, -102 dBc ss_hot, -135 dBc ff_hot | cubic, schematic (signoff sim, 2026-12-20) |
 | first stage's input gain into x (a1) | 0.18 | 0.175 | same run |
 | select gap (retimed selects to the phases they gate) | >= 1 ns (project's row) | 2.01 ns | clkgen, schematic, tt (signoff sim, 2026-12-20) |
 
