@@ -27,14 +27,14 @@ built; docs/datasheet.md has the full table and the spectrum.
 |---|---|---|---|
 | transistor modulator SNDR, -6 dBFS tone at 4.125 MHz (function_tt) | >= 40 dB | 48.98 dB | modulator, tt, schematic (signoff sim of benches/modulator.sp at tt, 2026-12-20, post-processed by python3 -m baciq.post_modulator) |
 | transistor modulator tone | (-6 dBFS applied) | -8.18 dBFS (the signal gain a1/b1 = 0.775 is -2.2 dB) | same run |
-| supply power, VDD only (power) | <= 4.5 mW | not measured: the deck's supply current reads wrong (-3.09 mW printed); about 2.9 mW summed from block runs (OTAs, clock generator, comparators; sequencer and bias not counted) | same run; block runs ota_stb, clkgen, cmp at tt (signoff sim, 2026-12-20); pending |
-| modulator run time, one thread | (plan: 15-45 min a corner) | 57.5 min, with seven other runs on eight cores | same run, timed |
-| modulator SNDR at the other corners (function) | >= 40 dB | ss_cold: stopped at 4.20 us on 'timestep too small'; ss_hot, ff_hot: not run to the end with this deck | modulator, schematic (signoff sim, 2026-12-20); pending |
-| OTA phase margin, DM, both phases (ota_pm) | >= 55 deg | 64.3 deg (worst of four loops) | ota_stb, tt, schematic (signoff sim, 2026-12-20) |
-| OTA phase margin, CM (ota_cm_pm) | >= 55 deg | 98.6 deg | same run |
+| supply power, VDD only (power) | <= 4.5 mW | not measured: the deck's supply current reads wrong (-3.09 mW printed, which signoff judged as met; the row stays open in signoff/pending); about 2.9 mW summed from block runs (OTAs, clock generator, comparators; sequencer and bias not counted) | same run; block runs ota_stb, clkgen, cmp at tt (signoff sim, 2026-12-20); pending |
+| modulator run time, one thread | (plan: 15-45 min a corner) | 57.5 min, with seven other runs on eight cores; 87 min for the same run in the CI run (.ci/run on a clean clone, signoff run, 2026-12-20), on a slower machine | same run, timed; the CI run |
+| modulator SNDR at the other corners (function) | >= 40 dB | not measured: ngspice stopped on 'timestep too small' at ss_cold after 4.20 us, ss_hot after 8.39 us, ff_hot after 15.89 us of 18.07 us | modulator, schematic (the CI run (.ci/run on a clean clone, signoff run, 2026-12-20)); pending |
+| OTA phase margin, DM, both phases (ota_pm) | >= 55 deg | 64.3 deg at tt; 62.2 deg at ff_hot, the worst of four corners | ota_stb, schematic (signoff sim at tt, 2026-12-20, and the CI run) |
+| OTA phase margin, CM (ota_cm_pm) | >= 55 deg | 98.6 deg at tt; 95.4 deg at ss_cold, the worst | same runs |
 | first-stage settling, sigma = -1 step (settling) | <= 0.1% extracted | 0.0045% at tt; 0.035% at ss_hot, the worst of four corners | settle, schematic (signoff sim, 2026-12-20); not extracted |
-| select gap (project's row) | >= 1 ns | 2.01 ns | clkgen, tt, schematic (signoff sim, 2026-12-20) |
-| comparator decision at 1 mV (project's row) | <= 2 ns | 0.48 ns | cmp, tt, schematic (signoff sim, 2026-12-20) |
+| select gap (project's row) | >= 1 ns | 2.01 ns at tt; 1.52 ns at ff_hot, the worst | clkgen, schematic (signoff sim at tt, 2026-12-20, and the CI run) |
+| comparator decision at 1 mV (project's row) | <= 2 ns | 0.48 ns at tt; 0.90 ns at ss_cold, the worst | cmp, schematic (signoff sim at tt, 2026-12-20, and the CI run) |
 | first stage's cubic error, -3f product of a -6 dBFS complex tone | (none; for the model) | -125 dBc at tt (at the simulator's accuracy); -90 dBc at ss_cold, the worst of four corners | cubic, schematic (signoff sim, 2026-12-20) |
 | SNDR at -6 dBFS, worst record (model_sndr) | >= 56 dB, model | 52.05 dB | reference loop, coefficient search (Python); the model is not built |
 
@@ -55,7 +55,7 @@ same setting makes the supply current that ngspice reports wrong, so the power r
 `make modulator` builds the netlists and runs `signoff sim signoff/baciq.toml modulator --corner tt`. It prints
 sndr_db, tone_dbfs and power_mw (VDD only), with the reference currents and the bias pin's power beside them, and
 leaves the spectrum as spectrum.png and spectrum.txt in build/modulator_tt/spec/modulator/tt. One run took
-57.5 minutes on one thread at tt.
+57.5 minutes on one thread at tt (87 minutes in the CI run, on a slower machine).
 
 `make test` is what CI calls (.ci/run). It needs `signoff`, the project's tested sign-off command, which is
 installed on the machine (`signoff help`). Only a last line of SIGNOFF PASS is signed off. Until every row is met,

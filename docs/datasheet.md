@@ -33,21 +33,21 @@ Conditions: 1.2 V, 27 C, tt models unless named; -6 dBFS complex tone at +4.125 
 
 | figure | limit | value | source |
 |---|---|---|---|
-| in-band SNDR, 288 cycles, last 256 analysed | >= 40 dB (every corner) | 48.98 dB at tt; ss_cold stopped at 4.20 us (ngspice 'timestep too small'); ss_hot, ff_hot not run to the end | transistor modulator, schematic: signoff sim of benches/modulator.sp at tt, 2026-12-20, 57.5 min; post-processed by python3 -m baciq.post_modulator |
+| in-band SNDR, 288 cycles, last 256 analysed | >= 40 dB (every corner) | 48.98 dB at tt; ss_cold, ss_hot and ff_hot stopped on ngspice 'timestep too small' after 4.20, 8.39 and 15.89 us (the CI run, 2026-12-20) | transistor modulator, schematic: signoff sim of benches/modulator.sp at tt, 2026-12-20, 57.5 min; post-processed by python3 -m baciq.post_modulator |
 | tone | -6 dBFS applied | -8.18 dBFS (signal gain a1/b1 = 0.775, -2.2 dB) | same run |
-| supply power (VDD only) | <= 4.5 mW | not measured by the modulator run (its supply current reads wrong through the 1e-12 Ohm that the whole run needs); 2.88 mW summed from block runs: OTA1 2 x 825 uA, OTA2 2 x 321 uA, clock generator with its loads 106 uA, comparators 2 x 2 uA; sequencer and bias not counted | ota_stb, clkgen, cmp at tt (signoff sim, 2026-12-20), schematic |
+| supply power (VDD only) | <= 4.5 mW | not measured by the modulator run (its supply current reads wrong through the 1e-12 Ohm that the whole run needs; signoff judged the printed -3.09 mW as met, and the row stays open); 2.88 mW summed from block runs: OTA1 2 x 825 uA, OTA2 2 x 321 uA, clock generator with its loads 106 uA, comparators 2 x 2 uA; sequencer and bias not counted | ota_stb, clkgen, cmp at tt (signoff sim, 2026-12-20), schematic |
 | SNDR at -6 dBFS, worst record | >= 56 dB (model) | 52.05 dB | reference loop (Python coefficient search), not the model; the model is not built |
 | maximum stable amplitude | | 0.0 dBFS | reference loop, coefficient search |
-| OTA phase margin, both phases, DM | >= 55 deg | 64.3-78.0 deg | ota_stb, schematic, tt (signoff sim, 2026-12-20); 62-79 deg over tt, ss_cold, ss_hot, ff_hot (2026-12-19) |
-| OTA phase margin, CM | >= 55 deg | 98.6-100.8 deg | same run |
+| OTA phase margin, both phases, DM | >= 55 deg | 64.3-78.0 deg at tt; 62.2-79.4 deg over the four corners | ota_stb, schematic: signoff sim at tt and the CI run (.ci/run on a clean clone, signoff run, 2026-12-20) |
+| OTA phase margin, CM | >= 55 deg | 98.6-100.8 deg at tt; 95.4-101.3 deg over the four corners | same runs |
 | OTA1, OTA2 unity-gain frequency in Phi2 | | 271 MHz, 201 MHz | same run |
 | OTA1, OTA2 supply current (each) | | 825 uA, 321 uA | same run |
 | first-stage settling, sigma = -1 step, 25 ns after Phi2 starts | <= 0.1% (extracted) | 0.0041% and 0.0045% (the two signs) at tt; 0.026% ss_cold, 0.035% ss_hot, 0.019% ff_hot | settle, schematic (signoff sim, 2026-12-20); not extracted |
-| comparator decision at 1 mV | <= 2 ns (project's row) | 0.48 ns | cmp, schematic, tt (signoff sim, 2026-12-20) |
+| comparator decision at 1 mV | <= 2 ns (project's row) | 0.48 ns at tt; 0.33-0.90 ns over the four corners (the CI run) | cmp, schematic, tt (signoff sim, 2026-12-20) |
 | comparator offset | | -0.02 mV (nominal, no mismatch) | same run |
 | first stage's cubic error: the -3f product of a -6 dBFS complex tone, input switches included (DC, four points) | | -125 dBc at tt, at the simulator's accuracy; -90 dBc ss_cold, -102 dBc ss_hot, -135 dBc ff_hot | cubic, schematic (signoff sim, 2026-12-20) |
 | first stage's input gain into x (a1) | 0.18 | 0.175 | same run |
-| select gap (retimed selects to the phases they gate) | >= 1 ns (project's row) | 2.01 ns | clkgen, schematic, tt (signoff sim, 2026-12-20) |
+| select gap (retimed selects to the phases they gate) | >= 1 ns (project's row) | 2.01 ns at tt; 1.52-3.05 ns over the four corners (the CI run) | clkgen, schematic, tt (signoff sim, 2026-12-20) and the CI run |
 
 ## Curves
 

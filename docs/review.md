@@ -11,14 +11,14 @@ also stands in signoff/pending where it concerns a row of the specification.
 |---|---|---|
 | DR1 sigma-on-every-charge | tests/test_loops.py: the swapped loop written charge by charge (input crossed for Q, sigma on the carried state, the DAC and the stage-2 sample) equals the reference loop sample for sample; the planted error (sigma only on the carried charge) does not match and puts the tone at the image. Transistor run: `make modulator` (schematic, tt), tone at +4.125 MHz. | met: in the model (tests/test_loops.py) and in the transistor modulator at tt, tone at +4.125 MHz, 48.98 dB SNDR, noise notch at +4 MHz (signoff sim of benches/modulator.sp at tt, 2026-12-20, post-processed by python3 -m baciq.post_modulator; schematic) |
 | DR2 deswap-timing | tests/test_loops.py: de-swapping with the previous sample's SEL fails; rtl/baciq_seq.sv de-swaps on CLK's falling edge with the SEL of the sample that the decision belongs to. The logic bench against the Python reference streams (logic_bench row) is not built. | met in the model; logic bench pending (not built) |
-| DR3 select-retiming | benches/clkgen.sp, project row select_gap (gap_ns >= 1 ns at every corner): every select is retimed by a latch open only while the switches it gates are off. | met on the schematic: 2.01 ns at tt (signoff sim clkgen, 2026-12-20); 1.52-3.05 ns over tt, ss_cold, ss_hot and ff_hot (signoff sim clkgen, 2026-12-19); no overlap, float or logic error at any of them |
+| DR3 select-retiming | benches/clkgen.sp, project row select_gap (gap_ns >= 1 ns at every corner): every select is retimed by a latch open only while the switches it gates are off. | met on the schematic: 1.52-3.05 ns over tt, ss_cold, ss_hot and ff_hot, least at ff_hot (the CI run (.ci/run on a clean clone, signoff run, 2026-12-20)); no overlap, float or logic error at tt (signoff sim clkgen, 2026-12-20) |
 | DR4 frozen-mode-controls | rtl/baciq_seq.sv: EXC toggles in every TEST code, SIGA and SIGB are separate and both 0 in 01/10; tests/test_loops.py: TEST 01 and 10 each equal the low-pass loop bit for bit and read a DC input back. The short transistor run in 01/10 with a DC input is not built. | met in the model; transistor run pending (not built) |
-| DR5 settle-step | benches/settle.sp: one half's stage 1 with its loads, the sigma = -1 step through the exchange switches, both signs, read 25 ns after Phi2 starts against the circuit's own settled value (the same deck with Phi2 stretched by 500 ns). | met on the schematic: 0.0041% and 0.0045% for the two signs at tt, 0.035% at ss_hot, the worst of four corners (signoff sim settle, 2026-12-20); the extracted figure is pending with the drawn first stage (fe-layout) |
+| DR5 settle-step | benches/settle.sp: one half's stage 1 with its loads, the sigma = -1 step through the exchange switches, both signs, read 25 ns after Phi2 starts against the circuit's own settled value (the same deck with Phi2 stretched by 500 ns). | met on the schematic: 0.0041% and 0.0045% for the two signs at tt, 0.035% at ss_hot, the worst of four corners (signoff sim settle, 2026-12-20; the same in the CI run (.ci/run on a clean clone, signoff run, 2026-12-20)); the extracted figure is pending with the drawn first stage (fe-layout) |
 | DR6 measurement-window | python/baciq/spectrum.py (periodic Hann, tone bins k-1..k+1, noise bandwidth) and tests/test_spectrum.py: a known tone within 0.1 dB, a factor of 2 and a swapped I/Q caught, a non-periodic 256-sample ideal-loop record (median over 40 phases) within 2 dB of a long record, garbled inputs fail. | met |
 | DR7 sqnr-headroom | `python3 -m baciq.search` (python/baciq/coefficients.toml): clipped states, four tone bins (one 48 kHz above 4 MHz), three phases, 16,384-sample records, the noise budget and a +-3% spread, admitting only points that convert a sustained 0 dBFS tone without overload. Best worst-record SNDR 52.05 dB at a1/b1 = 0.775, b2/(2 a2 b1) = 1 (reference loop, model arithmetic). | missed: 52.05 dB against the model row's 56 dB; first recorded attempt toward out-of-reach |
 | DR8 overload-recovery | The search's burst records: the chosen point returns within 1 dB of its SNDR 184 samples after a 0 dBFS burst and 212 after +3 dBFS; states clip at +-1.0 full scale; maximum stable amplitude 0.0 dBFS (reference loop). | met in the reference loop; the model's case is pending with the model |
 | DR9 exchange-noise | The search's noise figure counts every sampled capacitor, the exchange's 1/a1 among them: 72 - 10 log10(3.2 + 1/a1) dB under the -6 dBFS tone, 62.6 dB at a1 = 0.18 (an estimate). The model's terms from .noise are not built. | estimate in the search; model pending (not built) |
-| DR10 ci-time | The modulator deck timed at tt: 57.5 min on one thread with seven other runs on eight cores (signoff sim of benches/modulator.sp at tt, 2026-12-20, post-processed by python3 -m baciq.post_modulator); KLU, the trapezoidal rule at reltol 1e-3 and a 2 ns maximum step (docs/notes/modulator-run-time.md); the bench's minutes are 90. | missed: one corner takes about 58 min, above the plan's 15-45 min; CI (`signoff run`, four corners in parallel) takes about an hour on eight cores, twice the specification's 30 min aim, and on two cores the four corners would take about two hours, at or beyond the 120 min bound |
+| DR10 ci-time | The modulator deck timed at tt: 57.5 min on one thread with seven other runs on eight cores (signoff sim, 2026-12-20), and 87 min for the same run inside the CI run (.ci/run on a clean clone, signoff run, 2026-12-20), when the machine ran about 1.5 times slower (the ss_cold run, identical to an earlier one, took about 1.45 times its CPU time); KLU, the trapezoidal rule at reltol 1e-3 and a 2 ns maximum step (docs/notes/modulator-run-time.md). The bench's minutes were 90 in that run and are now 150. | missed: one corner takes 58-87 min, above the plan's 15-45 min; the whole CI run took about 90 min on eight cores, three times the specification's 30 min aim, and on two cores the four corners would take two hours or more, beyond the 120 min bound |
 | DR11 output-window | a1 = 0.18 and a2 = 0.705 put the -6 dBFS states' 99.9th percentile at 0.55 and 0.53 full scale (0.22 V differential); OTA DC gain at the window's edges (0.14/0.36 V) 61.8 dB at ss_hot, benches/ota_stb.sp. | states met; the plan's 72 dB gain budget missed (61.8-65.5 dB; no locked row) |
 | DR12 dac-levels | spice/baciq_stage.spice: each DAC plate swaps between VREFP and VREFN every sample; no plate is ever parked at a mid level. | met (by construction, read in the netlist) |
 | DR13 bias-headroom | xschem/baciq_bias.sch: wide-swing cascoded mirrors fed forward from IBIAS (no self-biased loop); each output 9.87-10.12 uA into an OTA's IBN at the four corners (hand run of the schematic). | met (hand run, schematic) |
@@ -30,5 +30,5 @@ Two cases found by reading the plan and the specification; each was checked with
 
 | case | in our words | answered by | state |
 |---|---|---|---|
-| cubic-image | A cubic error in the I and Q paths turns a complex tone at f into one at -3f. For 4.125 MHz that product aliases to 3.625 MHz, outside the 3.75-4.25 MHz band, so no SNDR row at 4.125 MHz sees it. A tone near 4 MHz puts its product in band. | benches/cubic.sp (signoff sim cubic, tt, schematic, 2026-12-20; every corner in CI): one half's stage 1 with its real loads takes an input charge at four DC levels through its input switches; the odd part of its transfer gives the -3f product of a -6 dBFS complex tone at -125 dBc at tt, which is at the simulator's accuracy (nothing that four points resolve; the input gain a1 reads 0.175), and -90 dBc at ss_cold, the worst of the four corners. It is a DC measure: dynamic errors of the OTA in the loop are not in it. The coefficient search includes a tone 48 kHz above 4 MHz in its worst case. The model, when built, takes this bench's figure at its corner and includes a tone within 80 kHz of 4 MHz in model_sndr's worst case. | measured at tt on the schematic (no cubic error resolved); the model's part not built yet, listed in signoff/pending |
+| cubic-image | A cubic error in the I and Q paths turns a complex tone at f into one at -3f. For 4.125 MHz that product aliases to 3.625 MHz, outside the 3.75-4.25 MHz band, so no SNDR row at 4.125 MHz sees it. A tone near 4 MHz puts its product in band. | benches/cubic.sp (signoff sim cubic at each of the four corners, schematic, 2026-12-20; `signoff run` does not run it, as no row uses it): one half's stage 1 with its real loads takes an input charge at four DC levels through its input switches; the odd part of its transfer gives the -3f product of a -6 dBFS complex tone at -125 dBc at tt, which is at the simulator's accuracy (nothing that four points resolve; the input gain a1 reads 0.175), and -90 dBc at ss_cold, the worst of the four corners. It is a DC measure: dynamic errors of the OTA in the loop are not in it. The coefficient search includes a tone 48 kHz above 4 MHz in its worst case. The model, when built, takes this bench's figure at its corner and includes a tone within 80 kHz of 4 MHz in model_sndr's worst case. | measured at tt on the schematic (no cubic error resolved); the model's part not built yet, listed in signoff/pending |
 | full-scale-shrink | A search that keeps the best -6 dBFS figure can pick a1/b1 near 1.45, where the output needs 1.45 times the input and the one-bit streams can carry at most 4/pi. The modulator then overloads below 0 dBFS, and its "-6 dBFS" tone flatters the SNDR. | python/baciq/search.py admits only points that convert a sustained 0 dBFS tone without overload over the +-3% spread; the chosen point (a1/b1 = 0.775) keeps about 2.5 dB of margin at 0 dBFS. No admitted point reaches 56 dB, which is the 56 dB row's first recorded attempt. | fixed |

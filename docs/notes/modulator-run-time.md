@@ -19,4 +19,6 @@ took 159 s at gear and 1e-4, 98 s at gear and 3e-4, 71 s at gear and 1e-3, and 4
 1e-3 (498 accepted points). Gear and reltol 3e-4 or 1e-3 without the decoupling stopped at the first clock edge. A
 full run at the trapezoidal rule and reltol 3e-4, meant as the cross-check of the chosen tolerance, was stopped
 unfinished to free its core; the cross-check is still open. The whole run at tt took 57.5 minutes with seven other
-runs on the machine's eight cores; the bench's minutes (90) leave about half again.
+runs on the machine's eight cores, and 87 minutes, just inside the bench's 90, in the CI run of the same deck when
+the machine ran about 1.5 times slower (an identical ss_cold run took 1.45 times its earlier CPU time); the bench's
+minutes are now 150.
