@@ -19,13 +19,14 @@ import os
 import re
 import sys
 
+from . import post
+
 H_VOLTS = 0.2                     # the -6 dBFS peak, V differential
 NAMES = ("xm2", "xm1", "xp1", "xp2")
 VALUES_FILE = "cubic.txt"
 
 
-class PostError(Exception):
-    """A run whose values can't be read or measured."""
+PostError = post.PostError     # a run whose values can't be read or measured
 
 
 def load_values(path):
@@ -73,19 +74,13 @@ def measure(x, h=H_VOLTS):
     return c1, 20 * math.log10(abs(cubic / (4 * (8 * o1 - o2))))
 
 
+def _figures(env):
+    gain, dbc = measure(load_values(os.path.join(post.run_dir(env), VALUES_FILE)))
+    return [("gain_a1", f"{gain:.5f}"), ("cubic_dbc", f"{dbc:.2f}")]
+
+
 def main(environ=None):
-    env = os.environ if environ is None else environ
-    try:
-        run_dir = env.get("SIGNOFF_DIR")
-        if not run_dir:
-            raise PostError("SIGNOFF_DIR is not set: the run folder is unknown")
-        gain, dbc = measure(load_values(os.path.join(run_dir, VALUES_FILE)))
-    except PostError as exc:
-        print(f"post_cubic: error: {exc}", file=sys.stderr)
-        return 1
-    print(f"gain_a1 = {gain:.5f}")
-    print(f"cubic_dbc = {dbc:.2f}")
-    return 0
+    return post.report("post_cubic", _figures, environ)
 
 
 if __name__ == "__main__":

@@ -13,7 +13,7 @@ import sys
 
 import numpy as np
 
-from . import spectrum
+from . import post, spectrum
 
 # Timing of the modulator deck (one place)
 T_CLK = 62.5e-9          # clock period, s (16 MHz)
@@ -26,8 +26,7 @@ LOW_FRACTION, HIGH_FRACTION = 0.2, 0.8    # a sample between these fractions of 
 STREAMS_FILE = "streams.txt"
 
 
-class PostError(Exception):
-    """A run whose streams can't be read or measured."""
+PostError = post.PostError     # a run whose streams can't be read or measured
 
 
 def read_times():
@@ -146,28 +145,23 @@ def _plot(table, path, sndr, tone):
     plt.close(fig)
 
 
-def main(environ=None):
-    env = os.environ if environ is None else environ
+def _figures(env):
+    vdd_text = env.get("SIGNOFF_VDD")
+    folder = post.run_dir(env)
+    if not vdd_text:
+        raise PostError("SIGNOFF_VDD is not set: the logic threshold is unknown")
     try:
-        run_dir = env.get("SIGNOFF_DIR")
-        if not run_dir:
-            raise PostError("SIGNOFF_DIR is not set: the run folder is unknown")
-        vdd_text = env.get("SIGNOFF_VDD")
-        if not vdd_text:
-            raise PostError("SIGNOFF_VDD is not set: the logic threshold is unknown")
-        try:
-            vdd = float(vdd_text)
-        except ValueError:
-            raise PostError(f"SIGNOFF_VDD is not a number: {vdd_text!r}") from None
-        if not 0 < vdd < 5:
-            raise PostError(f"SIGNOFF_VDD = {vdd} V is not a supply voltage")
-        sndr, tone = analyse(run_dir, vdd)
-    except (PostError, ValueError) as exc:
-        print(f"post_modulator: error: {exc}", file=sys.stderr)
-        return 1
-    print(f"sndr_db = {sndr:.3f}")
-    print(f"tone_dbfs = {tone:.3f}")
-    return 0
+        vdd = float(vdd_text)
+    except ValueError:
+        raise PostError(f"SIGNOFF_VDD is not a number: {vdd_text!r}") from None
+    if not 0 < vdd < 5:
+        raise PostError(f"SIGNOFF_VDD = {vdd} V is not a supply voltage")
+    sndr, tone = analyse(folder, vdd)
+    return [("sndr_db", f"{sndr:.3f}"), ("tone_dbfs", f"{tone:.3f}")]
+
+
+def main(environ=None):
+    return post.report("post_modulator", _figures, environ)
 
 
 if __name__ == "__main__":

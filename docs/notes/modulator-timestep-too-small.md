@@ -9,7 +9,7 @@ rising edge, at points that moved with every change to the deck:
 | 0.5 Ohm | 10 Ohm | tt 2.135 us (gear, reltol 1e-4); 12.3 ns (reltol 1e-3 and 3e-4, three-cycle runs) | vdd |
 | 0.5 Ohm, 1 nF | 10 Ohm | tt 3.135 us; ss_cold 139 ns | vdd |
 | 1 mOhm, 1 nF | 10 Ohm | tt 948 ns | vdd |
-| 1e-12 Ohm, 1 nF | 10 Ohm | ss_cold 4.20 us; tt 1.45 us (abstol 1e-10, vntol 1e-5); tt ran all 289 cycles | vdd |
+| 1e-12 Ohm, 1 nF | 10 Ohm | ss_cold 4.20 us, ss_hot 8.39 us, ff_hot 15.89 us (the CI run); tt 1.45 us (abstol 1e-10, vntol 1e-5); tt with the deck's own settings ran all 289 cycles | vdd |
 | on the node | 10 Ohm | tt 450 ns; ss_cold 2.82 us | vcmo, vcmi |
 | on the node | on the node | tt 2.95 us, 1.07 us (xmu 0.3), 1.26 us (xmu 0.45); ss_cold 4.58 us; ff_hot 887 ns | ibias |
 
@@ -27,8 +27,10 @@ Also seen: with the supply through 1e-12 Ohm, the supply current that ngspice re
 into 1 kOhm through 1e-12 Ohm reads 1.11 mA); the run that finished that way printed power_mw = -3.09 and is not
 used for the power row.
 
-Fix, for now: the supply and references are ideal sources on their nodes (a measured supply current that is right),
-and the deck's integration settings are the ones with which the whole typical run finishes (benches/modulator.sp
-names them); the slow and fast corners that still stop are on the pending list. The cause stays open: the next step
-is a short deck that reaches one stop quickly, with the rppd resistors and the comparators' latches swapped one at
-a time.
+Fix, for now: none found. The deck keeps the one setting with which the whole typical run finishes (VDD through
+RVDD = 0, which ngspice raises to 1e-12 Ohm, with 1 nF at the pad; references through 10 Ohm; benches/modulator.sp
+names the integration settings), because the function_tt row needs a whole run. Its supply current is wrong, so the
+power row stays open, and the slow and fast corners that stop are on the pending list. The deck with ideal sources
+on the supply and reference nodes, which would read the supply current right, stopped at tt after 2.95 us. The cause
+stays open: the next step is a short deck that reaches one stop quickly, with the rppd resistors and the comparators'
+latches swapped one at a time.
