@@ -6,7 +6,7 @@ LEAVES := baciq_ota1 baciq_ota2 baciq_cmp baciq_tg baciq_bias baciq_clkgen baciq
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(LEAVES))
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists seq test pytest signoff modulator clean
+.PHONY: all netlists seq test pytest signoff modulator cubic clean
 all: netlists seq
 
 netlists: $(NETLISTS)
@@ -39,6 +39,21 @@ signoff: all
 modulator: all
 	signoff sim signoff/baciq.toml modulator --corner tt --out build/modulator_tt
 	@ls build/modulator_tt/spec/modulator/tt/spectrum.* 2>/dev/null || true
+
+# The first stage's cubic error at the four corners (benches/cubic.sp, post-processed by python3 -m baciq.post_cubic;
+# it prints gain_a1 and cubic_dbc for the model). No row reads it, and CI runs every configuration in signoff/ whole,
+# so it stands in none of them: this target writes a small one under build/cubic (the locked limits, the [library]
+# and [spice] tables of signoff/baciq.toml, the cubic bench alone) and runs `signoff sim` on it.
+CUBIC_CORNERS := tt,ss_cold,ss_hot,ff_hot
+CUBIC_JOBS ?= 4
+cubic: netlists
+	@mkdir -p build/cubic
+	@{ echo '# Written by make cubic from signoff/baciq.toml: its [library] and [spice], and the cubic bench.'; \
+	  echo 'include = "signoff/baciq.limits.toml"'; echo; \
+	  awk '/^\[/ { keep = ($$0 == "[library]" || $$0 == "[spice]") } keep' signoff/baciq.toml; \
+	  printf '[[bench]]\nname = "cubic"\ndeck = "benches/cubic.sp"\npost = "python3 -m baciq.post_cubic"\n'; \
+	} > build/cubic/cubic.toml
+	signoff sim build/cubic/cubic.toml cubic --corner $(CUBIC_CORNERS) -j $(CUBIC_JOBS) --out build/cubic/run
 
 clean:
 	rm -rf build

@@ -15,7 +15,9 @@ Baciq first-stage cubic error: one half's stage 1 taking an input charge at four
 * Fifth-order terms fold into c3 here (an estimate from four points). It is a DC measure: the input's tracking
 * through 0.5 pF and about 0.65 kOhm (0.3 ns) is complete long before the plate opens.
 * The circuit is benches/stage1.inc, the settle bench's, with tx = 0 (nothing is stretched); only sample 0's Phi2
-* is read.
+* is read. It keeps stage1.inc's 8 warm-up periods, after which the OTA's CMFB has not settled (the output common
+* mode is still about 45 mV high at tt; the settle bench runs 24: docs/notes/settle-one-run.md). Run by
+* `make cubic`; no row reads it.
 
 .include stage1.inc
 

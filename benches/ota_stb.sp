@@ -30,6 +30,10 @@ Baciq ota_stb: differential and common-mode loop gains of OTA1 and OTA2 in their
 *   shifts the summing nodes by up to 9 mV at ff_hot), from 1 MHz up it is a 10 MOhm shunt to AC ground, under 1% of
 *   the node admittance at the crossovers.
 * - The switches are baciq_tg cells held at the phase's levels; P1/P2 of each OTA are held likewise.
+* - Six AC sweeps, one for each injection, each injecting into all four networks at once: every network has its own
+*   reference sources, so the four loops share only the bias block and the switch-control supply. ngspice solves
+*   the operating point again before every sweep, and that dominated the run when each network had its own six
+*   sweeps (docs/notes/ota-stb-run-time.md); the margins agreed within 0.001 deg at tt and ss_cold.
 * - rshunt (1e11 Ohm on every node) is a convergence aid for the .op of the four high-gain OTAs with their servos;
 *   it shifts no node by more than 0.1 mV.
 * A sanity check on the .op (summing nodes, output CM and DM, stage-1 CM) must pass before anything is printed.
@@ -54,16 +58,24 @@ V22 vs22 0 {vdd}
 R22 vs22 vdd22 0.5
 VBS vsb 0 {vdd}
 RBS vsb vddb 0.5
+* each network has its own reference sources, so that the four loops, injected in the same sweep, share no
+* reference node (only the bias block and the switch-control supply VDD are common)
+.subckt stb_refs VCMX VCMO VCMI VREFP VREFN
 VCMX vcmx_s 0 0.8
-RCMX vcmx_s vcmx 10
+RCMX vcmx_s VCMX 10
 VCMO vcmo_s 0 0.25
-RCMO vcmo_s vcmo 10
+RCMO vcmo_s VCMO 10
 VCMI vcmi_s 0 0.2
-RCMI vcmi_s vcmi 10
+RCMI vcmi_s VCMI 10
 VRP vrefp_s 0 0.8
-RRP vrefp_s vrefp 10
+RRP vrefp_s VREFP 10
 VRN vrefn_s 0 0.4
-RRN vrefn_s vrefn 10
+RRN vrefn_s VREFN 10
+.ends
+XR11 vcmx11 vcmo11 vcmi11 vrefp11 vrefn11 stb_refs
+XR12 vcmx12 vcmo12 vcmi12 vrefp12 vrefn12 stb_refs
+XR21 vcmx21 vcmo21 vcmi21 vrefp21 vrefn21 stb_refs
+XR22 vcmx22 vcmo22 vcmi22 vrefp22 vrefn22 stb_refs
 IBIAS vsup ibias 10u
 * target output DM of the DC servo (0 for the loop runs, 0.22 V for the gain at the window's edge)
 VODT vodt 0 0
@@ -72,10 +84,10 @@ VODT vodt 0 0
 XB vddb 0 ibias ibn1a ibn1b ibn2a ibn2b baciq_bias
 
 * ---- the OTAs: X11 OTA1 in Phi1 (P1 high), X12 OTA1 in Phi2, X21 OTA2 in Phi1, X22 OTA2 in Phi2
-X11 vdd11 0 s11p s11n o11p o11n vcmo ibn1a vdd 0 baciq_ota1
-X12 vdd12 0 s12p s12n o12p o12n vcmo ibn1b 0 vdd baciq_ota1
-X21 vdd21 0 s21p s21n o21p o21n vcmo ibn2a vdd 0 baciq_ota2
-X22 vdd22 0 s22p s22n o22p o22n vcmo ibn2b 0 vdd baciq_ota2
+X11 vdd11 0 s11p s11n o11p o11n vcmo11 ibn1a vdd 0 baciq_ota1
+X12 vdd12 0 s12p s12n o12p o12n vcmo12 ibn1b 0 vdd baciq_ota1
+X21 vdd21 0 s21p s21n o21p o21n vcmo21 ibn2a vdd 0 baciq_ota2
+X22 vdd22 0 s22p s22n o22p o22n vcmo22 ibn2b 0 vdd baciq_ota2
 
 * ---- differential cut at the output pins: n = network side (forward), o = OTA side (return)
 VZP11 n11p o11p dc 0 ac 0
@@ -130,10 +142,10 @@ IXB22 x22.vc1 x22.xcc1b.1 dc 0 ac 0
 IXI22 0 x22.vc1 dc 0 ac 0
 
 * ---- the networks (ports: out P, out N, summing node fed from out P (= INN), from out N (= INP), phase enables)
-XN11 n11p n11n s11n s11p 0 vdd vdd 0 vdd vcmx vcmo vcmi vrefp vrefn stb_net1
-XN12 n12p n12n s12n s12p vdd 0 0 vdd vdd vcmx vcmo vcmi vrefp vrefn stb_net1
-XN21 n21p n21n s21n s21p 0 vdd vdd 0 vdd vcmx vcmo vcmi vrefp vrefn stb_net2
-XN22 n22p n22n s22n s22p vdd 0 0 vdd vdd vcmx vcmo vcmi vrefp vrefn stb_net2
+XN11 n11p n11n s11n s11p 0 vdd vdd 0 vdd vcmx11 vcmo11 vcmi11 vrefp11 vrefn11 stb_net1
+XN12 n12p n12n s12n s12p vdd 0 0 vdd vdd vcmx12 vcmo12 vcmi12 vrefp12 vrefn12 stb_net1
+XN21 n21p n21n s21n s21p 0 vdd vdd 0 vdd vcmx21 vcmo21 vcmi21 vrefp21 vrefn21 stb_net2
+XN22 n22p n22n s22n s22p vdd 0 0 vdd vdd vcmx22 vcmo22 vcmi22 vrefp22 vrefn22 stb_net2
 
 * OTA1 network, one side: Cf1 2.0 pF from the output (m=4 switch) to the summing node (m=8 switch), closed in both
 * phases (Phi2: feedback capacitor; Phi1: holding capacitor). In Phi2 the summing node also takes the transfer
@@ -235,10 +247,10 @@ RS1F es1 es1f 1meg
 CS1F es1f 0 1u
 RS1S es1f VC1 10meg
 .ends
-XS11 s11p s11n o11p o11n vcmx vodt vcmo x11.vc x11.vb7 x11.vc1 x11.xr x11.xa x11.xb x11.vxr stb_servo
-XS12 s12p s12n o12p o12n vcmx vodt vcmo x12.vc x12.vb7 x12.vc1 x12.xr x12.xa x12.xb x12.vxr stb_servo
-XS21 s21p s21n o21p o21n vcmx vodt vcmo x21.vc x21.vb7 x21.vc1 x21.xr x21.xa x21.xb x21.vxr stb_servo
-XS22 s22p s22n o22p o22n vcmx vodt vcmo x22.vc x22.vb7 x22.vc1 x22.xr x22.xa x22.xb x22.vxr stb_servo
+XS11 s11p s11n o11p o11n vcmx11 vodt vcmo11 x11.vc x11.vb7 x11.vc1 x11.xr x11.xa x11.xb x11.vxr stb_servo
+XS12 s12p s12n o12p o12n vcmx12 vodt vcmo12 x12.vc x12.vb7 x12.vc1 x12.xr x12.xa x12.xb x12.vxr stb_servo
+XS21 s21p s21n o21p o21n vcmx21 vodt vcmo21 x21.vc x21.vb7 x21.vc1 x21.xr x21.xa x21.xb x21.vxr stb_servo
+XS22 s22p s22n o22p o22n vcmx22 vodt vcmo22 x22.vc x22.vb7 x22.vc1 x22.xr x22.xa x22.xb x22.vxr stb_servo
 
 * ---- initial guesses for the .op
 .nodeset v(o11p)=0.25 v(o11n)=0.25 v(s11p)=0.8 v(s11n)=0.8 v(x11.vc)=0.4 v(x11.vc1)=0.4 v(x11.xa)={vdd-0.56} v(x11.xb)={vdd-0.56}
@@ -260,8 +272,8 @@ set num_threads=1
 op
 let ok = 1
 foreach k 11 12 21 22
-  let vs = (v(s{$k}p) + v(s{$k}n))/2 - v(vcmx)
-  let vo = (v(o{$k}p) + v(o{$k}n))/2 - v(vcmo)
+  let vs = (v(s{$k}p) + v(s{$k}n))/2 - v(vcmx{$k})
+  let vo = (v(o{$k}p) + v(o{$k}n))/2 - v(vcmo{$k})
   let vd = v(o{$k}p) - v(o{$k}n)
   let vx = (v(x{$k}.xa) + v(x{$k}.xb))/2 - v(x{$k}.vxr)
   echo "ota_stb: OTA $k summing-node CM error $&vs V, output CM error $&vo V, output DM $&vd V, stage-1 CM error $&vx V"
@@ -296,7 +308,123 @@ if ok eq 0
 end
 
 if ok eq 1
-set cnt = 0
+* ======== six sweeps, each injecting the same way into all four networks at once (they share no reference node;
+* every ac solves the operating point again, so one sweep per injection and not one per network)
+* -- 1. differential loop: voltage injection at the pins
+foreach k 11 12 21 22
+  alter vzp{$k} ac = 0.5
+  alter vzn{$k} ac = -0.5
+end
+ac dec 25 1meg 5g
+foreach k 11 12 21 22
+  alter vzp{$k} ac = 0
+  alter vzn{$k} ac = 0
+end
+set pdv = "$curplot"
+foreach k 11 12 21 22
+  let tv{$k} = -(v(o{$k}p) - v(o{$k}n))/(v(n{$k}p) - v(n{$k}n))
+* OTA gain with its network as load, v(out)/v(in) at the pins; its gain-bandwidth is read at 10 MHz (point 25),
+* where the gain falls at 20 dB/decade and the output impedance term of this ratio is still negligible
+  let am = mag((v(o{$k}p) - v(o{$k}n))/(v(s{$k}p) - v(s{$k}n)))
+  let gbw{$k} = am[25]*real(frequency[25])/1e6
+end
+* -- 2. differential loop: current injection at the pins
+foreach k 11 12 21 22
+  alter izp{$k} ac = 0.5
+  alter izn{$k} ac = -0.5
+end
+ac dec 25 1meg 5g
+foreach k 11 12 21 22
+  alter izp{$k} ac = 0
+  alter izn{$k} ac = 0
+end
+set pdi = "$curplot"
+foreach k 11 12 21 22
+  let ix = -(i(vzp{$k}) - i(vzn{$k}))
+  let ti{$k} = (1 - ix)/ix
+end
+* -- 3. output CMFB loop: Norton voltage injection across R1 of CC (and CS where its switches close the loop, Phi1)
+foreach k 11 12 21 22
+  alter iqa{$k} ac = 1
+  alter iqb{$k} ac = 1
+end
+foreach k 11 21
+  alter iqsa{$k} ac = 1
+  alter iqsb{$k} ac = 1
+end
+ac dec 25 1meg 5g
+foreach k 11 12 21 22
+  alter iqa{$k} ac = 0
+  alter iqb{$k} ac = 0
+end
+foreach k 11 21
+  alter iqsa{$k} ac = 0
+  alter iqsb{$k} ac = 0
+end
+set pov = "$curplot"
+foreach k 11 12 21 22
+  let tv{$k} = -(v(x{$k}.vc) + $rms)/v(x{$k}.vc)
+end
+* -- 4. output CMFB loop: current injection into VC
+foreach k 11 12 21 22
+  alter iqi{$k} ac = 1
+end
+ac dec 25 1meg 5g
+foreach k 11 12 21 22
+  alter iqi{$k} ac = 0
+end
+set poi = "$curplot"
+foreach k 11 12 21 22
+  let iy{$k} = (2*v(x{$k}.vc) - v(x{$k}.xcca.1) - v(x{$k}.xccb.1))/$rms
+end
+foreach k 11 21
+  let iy{$k} = iy{$k} + (v(x{$k}.ta) - v(x{$k}.xcsa.1) + v(x{$k}.tb) - v(x{$k}.xcsb.1))/$rms
+end
+foreach k 11 12 21 22
+  let ti{$k} = iy{$k}/(1 - iy{$k})
+end
+* -- 5. stage-1 CMFB loop: Norton voltage injection across R1 of CC1 (and CS1 in Phi1)
+foreach k 11 12 21 22
+  alter ixa{$k} ac = 1
+  alter ixb{$k} ac = 1
+end
+foreach k 11 21
+  alter ixsa{$k} ac = 1
+  alter ixsb{$k} ac = 1
+end
+ac dec 25 1meg 5g
+foreach k 11 12 21 22
+  alter ixa{$k} ac = 0
+  alter ixb{$k} ac = 0
+end
+foreach k 11 21
+  alter ixsa{$k} ac = 0
+  alter ixsb{$k} ac = 0
+end
+set pxv = "$curplot"
+foreach k 11 12 21 22
+  let tv{$k} = -(v(x{$k}.vc1) + $rms)/v(x{$k}.vc1)
+end
+* -- 6. stage-1 CMFB loop: current injection into VC1
+foreach k 11 12 21 22
+  alter ixi{$k} ac = 1
+end
+ac dec 25 1meg 5g
+foreach k 11 12 21 22
+  alter ixi{$k} ac = 0
+end
+set pxi = "$curplot"
+foreach k 11 12 21 22
+  let iy{$k} = (2*v(x{$k}.vc1) - v(x{$k}.xcc1a.1) - v(x{$k}.xcc1b.1))/$rms
+end
+foreach k 11 21
+  let iy{$k} = iy{$k} + (v(x{$k}.ua) - v(x{$k}.xcs1a.1) + v(x{$k}.ub) - v(x{$k}.xcs1b.1))/$rms
+end
+foreach k 11 12 21 22
+  let ti{$k} = iy{$k}/(1 - iy{$k})
+end
+
+* ======== the loop gains T = (Tv Ti - 1)/(Tv + Ti + 2) and their margins, network by network
 foreach k 11 12 21 22
   set ph = 2
   if $k eq 11
@@ -305,33 +433,10 @@ foreach k 11 12 21 22
   if $k eq 21
     set ph = 1
   end
-* ======== differential loop: voltage injection at the pins
-  alter vzp{$k} ac = 0.5
-  alter vzn{$k} ac = -0.5
-  ac dec 25 1meg 5g
-  alter vzp{$k} ac = 0
-  alter vzn{$k} ac = 0
-  let tmp = $cnt + 1
-  set cnt = "$&tmp"
-  set pv = "$cnt"
-  let tv = -(v(o{$k}p) - v(o{$k}n))/(v(n{$k}p) - v(n{$k}n))
-* OTA gain with its network as load, v(out)/v(in) at the pins; its gain-bandwidth is read at 10 MHz (point 25),
-* where the gain falls at 20 dB/decade and the output impedance term of this ratio is still negligible
-  let am = mag((v(o{$k}p) - v(o{$k}n))/(v(s{$k}p) - v(s{$k}n)))
-  let gbw = am[25]*real(frequency[25])/1e6
-  set fus = "$&gbw"
-* ======== differential loop: current injection at the pins
-  alter izp{$k} ac = 0.5
-  alter izn{$k} ac = -0.5
-  ac dec 25 1meg 5g
-  alter izp{$k} ac = 0
-  alter izn{$k} ac = 0
-  let tmp = $cnt + 1
-  set cnt = "$&tmp"
-  let ix = -(i(vzp{$k}) - i(vzn{$k}))
-  let ti = (1 - ix)/ix
-  let tt = (ac{$pv}.tv*ti - 1)/(ac{$pv}.tv + ti + 2)
-* -- margin: every downward crossing of |T| = 1, the lowest margin; 1000 when none (then nothing is printed)
+* -- differential loop; margin: every downward crossing of |T| = 1, the lowest margin; 1000 when none (then
+*    nothing is printed)
+  setplot $pdi
+  let tt = ({$pdv}.tv{$k}*ti{$k} - 1)/({$pdv}.tv{$k} + ti{$k} + 2)
   let tm = mag(tt)
   let tp = cph(tt)*180/pi
   let pm = 1000
@@ -359,36 +464,11 @@ foreach k 11 12 21 22
   end
   set pmdm = "$&pm"
   set fcdm = "$&fcm"
-* ======== output CMFB loop: Norton voltage injection across R1 of CC (and CS when its switches close the loop)
-  alter iqa{$k} ac = 1
-  alter iqb{$k} ac = 1
-  if $ph eq 1
-    alter iqsa{$k} ac = 1
-    alter iqsb{$k} ac = 1
-  end
-  ac dec 25 1meg 5g
-  alter iqa{$k} ac = 0
-  alter iqb{$k} ac = 0
-  if $ph eq 1
-    alter iqsa{$k} ac = 0
-    alter iqsb{$k} ac = 0
-  end
-  let tmp = $cnt + 1
-  set cnt = "$&tmp"
-  set pv = "$cnt"
-  let tv = -(v(x{$k}.vc) + $rms)/v(x{$k}.vc)
-* ======== output CMFB loop: current injection into VC
-  alter iqi{$k} ac = 1
-  ac dec 25 1meg 5g
-  alter iqi{$k} ac = 0
-  let tmp = $cnt + 1
-  set cnt = "$&tmp"
-  let iy = (2*v(x{$k}.vc) - v(x{$k}.xcca.1) - v(x{$k}.xccb.1))/$rms
-  if $ph eq 1
-    let iy = iy + (v(x{$k}.ta) - v(x{$k}.xcsa.1) + v(x{$k}.tb) - v(x{$k}.xcsb.1))/$rms
-  end
-  let ti = iy/(1 - iy)
-  let tt = (ac{$pv}.tv*ti - 1)/(ac{$pv}.tv + ti + 2)
+  let gbw = {$pdv}.gbw{$k}
+  set fus = "$&gbw"
+* -- output CMFB loop
+  setplot $poi
+  let tt = ({$pov}.tv{$k}*ti{$k} - 1)/({$pov}.tv{$k} + ti{$k} + 2)
   let tm = mag(tt)
   let tp = cph(tt)*180/pi
   let pm = 1000
@@ -413,36 +493,9 @@ foreach k 11 12 21 22
     let pm = 1000
   end
   set pmco = "$&pm"
-* ======== stage-1 CMFB loop: Norton voltage injection across R1 of CC1 (and CS1 in Phi1)
-  alter ixa{$k} ac = 1
-  alter ixb{$k} ac = 1
-  if $ph eq 1
-    alter ixsa{$k} ac = 1
-    alter ixsb{$k} ac = 1
-  end
-  ac dec 25 1meg 5g
-  alter ixa{$k} ac = 0
-  alter ixb{$k} ac = 0
-  if $ph eq 1
-    alter ixsa{$k} ac = 0
-    alter ixsb{$k} ac = 0
-  end
-  let tmp = $cnt + 1
-  set cnt = "$&tmp"
-  set pv = "$cnt"
-  let tv = -(v(x{$k}.vc1) + $rms)/v(x{$k}.vc1)
-* ======== stage-1 CMFB loop: current injection into VC1
-  alter ixi{$k} ac = 1
-  ac dec 25 1meg 5g
-  alter ixi{$k} ac = 0
-  let tmp = $cnt + 1
-  set cnt = "$&tmp"
-  let iy = (2*v(x{$k}.vc1) - v(x{$k}.xcc1a.1) - v(x{$k}.xcc1b.1))/$rms
-  if $ph eq 1
-    let iy = iy + (v(x{$k}.ua) - v(x{$k}.xcs1a.1) + v(x{$k}.ub) - v(x{$k}.xcs1b.1))/$rms
-  end
-  let ti = iy/(1 - iy)
-  let tt = (ac{$pv}.tv*ti - 1)/(ac{$pv}.tv + ti + 2)
+* -- stage-1 CMFB loop
+  setplot $pxi
+  let tt = ({$pxv}.tv{$k}*ti{$k} - 1)/({$pxv}.tv{$k} + ti{$k} + 2)
   let tm = mag(tt)
   let tp = cph(tt)*180/pi
   let pm = 1000

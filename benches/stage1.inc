@@ -1,12 +1,13 @@
 * Baciq first-stage block bench circuit, included by benches/settle.sp and benches/cubic.sp: one half's stage 1 with
 * its real loads. OTA1, the exchange network and DAC1 (spice/baciq_stage.spice), the input capacitor pair with its
 * input switches on the summing nodes, the stage-2 sampling capacitors on the outputs, and the other
-* multiplexer's switch on each summing node. Parameters: tx stretches every Phi2 (settle), u is the differential
-* DC input sampled in sample 0 (cubic). The including deck gives the .ic and the .control.
+* multiplexer's switch on each summing node. Parameters: tx stretches every Phi2 (settle), nw is the number of
+* warm-up periods, u is the differential DC input sampled in sample 0 (cubic). The including deck gives the .ic and
+* the .control.
 
 .param vdd=1.2
 .param xmax=0.23 b1v=0.093
-.param tx=0 u=0
+.param tx=0 u=0 nw=8
 .param tper=62.5n
 
 .include ../spice/baciq_stage.spice
@@ -31,27 +32,27 @@ XDX3 ibnx3 ibnx3 0 0 sg13_lv_nmos w=2u l=1u
 
 * ---- switch controls, each a bench source with 0.2 ns edges, in the order that the clock generator gives them.
 * Phi1 of sample k: k*T + 0.5 ns to k*T + 30.75 ns (P1E falls 0.5 ns earlier); Phi2: k*T + 31.75 ns to k*T + 62 ns.
-* Every Phi2 and what follows is delayed by tx each time it is stretched. First, for ts = 8 clock periods, the phases
-* run (so that the OTA's switched-capacitor CMFB settles) while C1 holds the initial state and C2 stays in reset;
-* sample 0 of the steps starts at ts. The phases are a warm-up pulse train of 8 pulses in series with the step
-* samples' own PWL.
-.param e=0.2n ts=500n
+* Every Phi2 and what follows is delayed by tx each time it is stretched. First, for ts = nw clock periods, the
+* phases run (so that the OTA's switched-capacitor CMFB settles) while C1 holds the initial state and C2 stays in
+* reset; sample 0 of the steps starts at ts. The phases are a warm-up pulse train of nw pulses in series with the
+* step samples' own PWL.
+.param e=0.2n ts={nw*tper}
 .param b0={ts+30.75n} e0={ts+30.25n} c0={ts+31.75n} d0={ts+62n+tx}
 .param a1={ts+63n+tx} e1={ts+92.75n+tx} b1={ts+93.25n+tx} c1={ts+94.25n+tx} d1={ts+125n+2*tx}
 .param a2={ts+125.5n+2*tx} e2={ts+155.25n+2*tx} b2={ts+155.75n+2*tx}
 * P1: Phi1 of samples 0, 1, 2; P1E the same, ending 0.5 ns earlier
-VP1W p1 p1s PULSE(0 {vdd} 0.5n {e} {e} 30.05n 62.5n 8)
+VP1W p1 p1s PULSE(0 {vdd} 0.5n {e} {e} 30.05n {tper} {nw})
 VP1 p1s 0 PWL(0 0 {ts+0.5n} 0 {ts+0.5n+e} {vdd} {b0} {vdd} {b0+e} 0 {a1} 0 {a1+e} {vdd} {b1} {vdd} {b1+e} 0 {a2} 0 {a2+e} {vdd} {b2} {vdd} {b2+e} 0)
-VP1BW p1b p1bs PULSE(0 {-vdd} 0.5n {e} {e} 30.05n 62.5n 8)
+VP1BW p1b p1bs PULSE(0 {-vdd} 0.5n {e} {e} 30.05n {tper} {nw})
 VP1B p1bs 0 PWL(0 {vdd} {ts+0.5n} {vdd} {ts+0.5n+e} 0 {b0} 0 {b0+e} {vdd} {a1} {vdd} {a1+e} 0 {b1} 0 {b1+e} {vdd} {a2} {vdd} {a2+e} 0 {b2} 0 {b2+e} {vdd})
-VP1EW p1e p1es PULSE(0 {vdd} 0.5n {e} {e} 29.55n 62.5n 8)
+VP1EW p1e p1es PULSE(0 {vdd} 0.5n {e} {e} 29.55n {tper} {nw})
 VP1E p1es 0 PWL(0 0 {ts+0.5n} 0 {ts+0.5n+e} {vdd} {e0} {vdd} {e0+e} 0 {a1} 0 {a1+e} {vdd} {e1} {vdd} {e1+e} 0 {a2} 0 {a2+e} {vdd} {e2} {vdd} {e2+e} 0)
-VP1EBW p1eb p1ebs PULSE(0 {-vdd} 0.5n {e} {e} 29.55n 62.5n 8)
+VP1EBW p1eb p1ebs PULSE(0 {-vdd} 0.5n {e} {e} 29.55n {tper} {nw})
 VP1EB p1ebs 0 PWL(0 {vdd} {ts+0.5n} {vdd} {ts+0.5n+e} 0 {e0} 0 {e0+e} {vdd} {a1} {vdd} {a1+e} 0 {e1} 0 {e1+e} {vdd} {a2} {vdd} {a2+e} 0 {e2} 0 {e2+e} {vdd})
 * P2: Phi2 of samples 0 and 1
-VP2W p2 p2s PULSE(0 {vdd} 31.75n {e} {e} 30.05n 62.5n 8)
+VP2W p2 p2s PULSE(0 {vdd} 31.75n {e} {e} 30.05n {tper} {nw})
 VP2 p2s 0 PWL(0 0 {c0} 0 {c0+e} {vdd} {d0} {vdd} {d0+e} 0 {c1} 0 {c1+e} {vdd} {d1} {vdd} {d1+e} 0)
-VP2BW p2b p2bs PULSE(0 {-vdd} 31.75n {e} {e} 30.05n 62.5n 8)
+VP2BW p2b p2bs PULSE(0 {-vdd} 31.75n {e} {e} 30.05n {tper} {nw})
 VP2B p2bs 0 PWL(0 {vdd} {c0} {vdd} {c0+e} 0 {d0} 0 {d0+e} {vdd} {c1} {vdd} {c1+e} 0 {d1} 0 {d1+e} {vdd})
 * H1 = O1 (sigma = -1, so no straight transfer): C1 holds until the end of sample 0's Phi1, and is the feedback
 * capacitor from sample 1's Phi2 on (through the next Phi1: it is never broken between Phi2 and Phi1);

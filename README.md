@@ -109,7 +109,7 @@ sustained 0 dBFS tone without overload.
 | MOD | spice/baciq_mod.spice | the whole modulator with the ports of the architecture's section 3 (plus RSTN) |
 | SEQ | rtl/baciq_seq.sv | the swap and chop sequencer, its TEST decode and the de-swap; `make seq` synthesises it with Yosys to the kit's cells (flow/synth.tcl) and writes the cell netlist as SPICE (flow/netlist_spice.py), which the modulator deck runs |
 
-Benches (benches/, plain ngspice decks run by `signoff sim`): modulator, settle, ota_stb, clkgen, cmp, cubic. Design
+Benches (benches/, plain ngspice decks run by `signoff sim`): modulator, settle, ota_stb, clkgen, cmp; cubic (`make cubic`). Design
 failures met on the way, with cause and fix, are in docs/notes/; the review table is docs/review.md; the datasheet
 is docs/datasheet.md.
 
