@@ -2,7 +2,10 @@
 //
 // Sample n starts at CLK's rising edge: Phi1 (CLK high) samples, Phi2 (CLK low) transfers. The clock generator
 // retimes every select that this block drives (SEL, SIGA, SIGB, EXC, SHORT) through latches, so that a select
-// reaches only switches that are open while it changes; this block only has to register them on the rising edge.
+// reaches only switches that are open while it changes. SEL and EXC are registered on the rising edge; SIGA, SIGB
+// and SHORT are decoded from SEL and the static TEST word without registers of their own (each changes only with SEL,
+// at most one input at a time, so no glitch reaches the latches): four flip-flops in all, since every transistor of
+// this block is simulated in the whole modulator run.
 //
 //   SEL   0: half A plays I and half B plays Q; 1: the reverse. Toggles every sample when swapping.
 //   SIGA  1: half A applies sigma = -1 in this sample (its charges enter crossed); 0: sigma = +1.
@@ -37,20 +40,17 @@ module baciq_seq (
 
     assign swapping = (TEST == 2'b00) || (TEST == 2'b11);
     assign sel_next = swapping ? !SEL : TEST[1];
+    assign SIGA     = swapping && SEL;
+    assign SIGB     = swapping && !SEL;
+    assign SHORT    = (TEST == 2'b11);
 
     always_ff @(posedge CLK or negedge RSTN) begin
         if (!RSTN) begin
-            SEL   <= 1'b0;
-            SIGA  <= 1'b0;
-            SIGB  <= 1'b0;
-            EXC   <= 1'b0;
-            SHORT <= 1'b0;
+            SEL <= 1'b0;
+            EXC <= 1'b0;
         end else begin
-            SEL   <= sel_next;
-            SIGA  <= swapping && sel_next;
-            SIGB  <= swapping && !sel_next;
-            EXC   <= !EXC;
-            SHORT <= (TEST == 2'b11);
+            SEL <= sel_next;
+            EXC <= !EXC;
         end
     end
 
