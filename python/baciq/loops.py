@@ -150,7 +150,8 @@ class Wiring:
 @dataclass
 class Circuit:
     """The swapped modulator's capacitors: C_in fixed to I and to Q (trim scales cin_q), halves A and B, the OTA
-    output ranges clip1, clip2 (volts differential, None: no clipping) and the wiring."""
+    output ranges clip1, clip2 (volts differential, None: no clipping), the wiring, and the comparators' input
+    offsets (volts differential, half A and half B: a comparator decides 1 where x2 >= its offset)."""
     cin_i: float
     cin_q: float
     a: Half
@@ -158,6 +159,7 @@ class Circuit:
     clip1: float = None
     clip2: float = None
     wiring: Wiring = field(default_factory=Wiring)
+    offset: tuple = (0.0, 0.0)
 
     @classmethod
     def ideal(cls, a1, b1, a2, b2, cin=0.5e-12, cf2=0.5e-12, clip1=None, clip2=None, wiring=None):
@@ -225,6 +227,7 @@ def swapped_loop(i_in, q_in, circuit, test="00", sel0=0, exc0=0):
         q_in = np.zeros(n_samples)
     w = circuit.wiring
     halves = {"A": circuit.a, "B": circuit.b}
+    offset = {"A": circuit.offset[0], "B": circuit.offset[1]}
     x1 = {"A": 0.0, "B": 0.0}
     x2 = {"A": 0.0, "B": 0.0}
     rec = {k: np.empty(n_samples) for k in ("A1", "A2", "B1", "B2")}
@@ -237,7 +240,7 @@ def swapped_loop(i_in, q_in, circuit, test="00", sel0=0, exc0=0):
         for h, cap in halves.items():
             rec[h + "1"][n] = x1[h]
             rec[h + "2"][n] = x2[h]
-            qh = 0 if x2[h] < 0 else 1
+            qh = 0 if x2[h] < offset[h] else 1
             q[h][n] = qh
             crossed = bool(sig[h])
             old, new = cap.c1[exc[n]], cap.c1[1 - exc[n]]
