@@ -1,0 +1,67 @@
+"""CPU time of every simulation of a sign-off run: `python3 -m baciq.cpu_table FOLDER` (FOLDER: the run's output,
+such as build/signoff/baciq) prints one Markdown row a run (bench, corner or sample, fault) with its minutes, and the
+sum.
+
+Each run of signoff is one ngspice process on one thread, whose log (run.log in the run's folder) ends with
+"Total elapsed time (seconds) = X": on one thread that is the run's CPU time, as long as the machine has a core for
+every run that signoff starts side by side (it starts one a core). A run.log without that line (a run that crashed
+or timed out) fails the table: its time is unknown.
+"""
+import os
+import re
+import sys
+
+ELAPSED = re.compile(r"^Total elapsed time \(seconds\) = *([0-9.eE+-]+)", re.M)
+
+
+class TableError(Exception):
+    """A run whose time can't be read."""
+
+
+def run_seconds(path):
+    """Seconds of the one ngspice run logged in path: the last 'Total elapsed time' line (a deck that runs several
+    analyses in one process prints it once, at its end)."""
+    with open(path, errors="replace") as f:
+        found = ELAPSED.findall(f.read())
+    if not found:
+        raise TableError(f"{path}: no 'Total elapsed time' line (the run did not finish)")
+    return float(found[-1])
+
+
+def collect(folder):
+    """[(run folder relative to folder, seconds)] for every run.log under folder, sorted by folder."""
+    if not os.path.isdir(folder):
+        raise TableError(f"{folder}: no such folder")
+    rows = []
+    for root, _, files in os.walk(folder):
+        if "run.log" in files:
+            rows.append((os.path.relpath(root, folder), run_seconds(os.path.join(root, "run.log"))))
+    if not rows:
+        raise TableError(f"{folder}: no run.log under it")
+    return sorted(rows)
+
+
+def table(rows):
+    """Markdown lines: one row a run with its CPU-minutes, then the sum."""
+    lines = ["| run | CPU-minutes |", "|---|---|"]
+    lines += [f"| {name} | {sec / 60:.2f} |" for name, sec in rows]
+    lines.append(f"| sum of {len(rows)} runs | {sum(s for _, s in rows) / 60:.1f} |")
+    return lines
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1:
+        print("usage: python3 -m baciq.cpu_table FOLDER", file=sys.stderr)
+        return 2
+    try:
+        rows = collect(argv[0])
+    except TableError as exc:
+        print(f"cpu_table: error: {exc}", file=sys.stderr)
+        return 1
+    print("\n".join(table(rows)))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
