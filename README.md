@@ -102,7 +102,7 @@ sustained 0 dBFS tone without overload.
 | SW | xschem/baciq_tg.sch | the unit transmission gate (NMOS 1u, PMOS 2u, L 0.13u); instances scale it with m |
 | BIAS | xschem/baciq_bias.sch | wide-swing cascoded mirrors from the 10 uA bench current |
 | CLKGEN | xschem/baciq_clkgen.sch (and baciq_g_*) | non-overlapping phases, the retiming latches of every select, the exchange and sign decoding, drivers |
-| TRIM | xschem/baciq_trim.sch | binary array of 2.13 fF cap_cmim units on the Q input capacitors (code 0-15, -3.0% to +3.4% of C_in) |
+| TRIM | xschem/baciq_trim.sch | binary array of 2.13 fF cap_cmim units on the Q input capacitors (code 0-15: -3.39% to +2.97% of C_inI, bench iqcap at tt) |
 | stage | spice/baciq_stage.spice | the switched-capacitor network around one OTA: the C_out/C_CP exchange and the one-bit DAC |
 | FE | spice/baciq_fe.spice | input capacitors fixed to I and Q, the input multiplexer, stage 1 of both halves |
 | BE | spice/baciq_be.spice | stage 2 of both halves and the comparators |
