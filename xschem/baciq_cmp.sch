@@ -6,7 +6,8 @@ S {}
 E {}
 T {baciq_cmp: StrongARM latch with a PMOS input pair (input common mode 0.25 V, 0.14-0.36 V a side) and an SR latch (NAND) that holds} -400 -500 0 0 0.3 0.3 {}
 T {Q, QB through the reset. Evaluates while CLK is high (fires at its rising edge), resets while CLK is low. Q = 1 when V(INP) > V(INN).} -400 -470 0 0 0.3 0.3 {}
-T {Bench cmp (schematic): 0.48 ns tt, 0.90 ns ss_cold, 0.78 ns ss_hot, 0.33 ns ff_hot at 1 mV; 1.5-2.4 uA at 16 MHz; offset sigma 10 mV (tt, 8 samples).} -400 -440 0 0 0.25 0.25 {}
+T {Bench cmp (schematic, 2026-12-20): 1.01 ns tt, 1.60 ns ss_cold, 1.62 ns ss_hot, 0.72 ns ff_hot at 1 mV; 6.3 uA tt (11.7 uA ff_hot) at 16 MHz. Bench cmpos (schematic, 8 samples):} -400 -440 0 0 0.25 0.25 {}
+T {worst |offset| 4.2 mV tt, 3.9 ss_cold, 3.9 ss_hot, 6.0 ff_hot (sigma 3.0, 2.4, 2.7, 3.9 mV). Input capacitance 19 fF in reset, 54 fF decided (ac, scratch bench).} -400 -425 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -300 -360 0 0 {name=MCP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -320 -360 0 0 {name=l1 lab=CLK}
 C {lab_pin.sym} -280 -390 0 0 {name=l2 lab=VDD}
@@ -18,24 +19,28 @@ C {lab_pin.sym} -280 -270 0 0 {name=l68 lab=clkb}
 C {lab_pin.sym} -280 -240 0 0 {name=l69 lab=VSS}
 C {lab_pin.sym} -280 -210 0 0 {name=l70 lab=VSS}
 T {clkb = !CLK (inverter 1u/2u): drives the tail and the four reset gates, about 8 fF.} -400 -180 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=MT l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=MT l=0.26u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 -300 0 0 {name=l5 lab=clkb}
 C {lab_pin.sym} 20 -330 0 0 {name=l6 lab=VDD}
 C {lab_pin.sym} 20 -300 0 0 {name=l7 lab=VDD}
 C {lab_pin.sym} 20 -270 0 0 {name=l8 lab=tail}
-T {Tail 8u/0.13u: on while CLK is high; pulls the tail node to VDD within about 50 ps.} 60 -330 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -100 -180 0 0 {name=M1 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {Tail in two steps. MT 1u/0.26u, on while CLK is high, is weak: it holds the input pair near weak inversion while x1, x2 charge, so the pair's gm/I,} 60 -350 0 0 0.25 0.25 {}
+T {and with it the gain ahead of the latch, stays high at ff_hot (a strong tail put the pair at 0.8-1.1 V source-gate and let the latch spread through).} 60 -335 0 0 0.25 0.25 {}
+T {MS 8u/0.13u joins once x1 or x2 passes an NMOS threshold (MG1, MG2 0.5u/0.13u pull g2 low; MGP 0.5u/0.13u holds g2 at VDD in reset): the latch} 60 -320 0 0 0.25 0.25 {}
+T {then regenerates on the full current, which keeps ss_cold in time. MS is common to both sides, so its spread and timing move no offset.} 60 -305 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 -180 0 0 {name=M1 l=0.26u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -120 -180 0 0 {name=l9 lab=INP}
 C {lab_pin.sym} -80 -210 0 0 {name=l10 lab=tail}
 C {lab_pin.sym} -80 -180 0 0 {name=l11 lab=VDD}
 C {lab_pin.sym} -80 -150 0 0 {name=l12 lab=x1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -180 0 0 {name=M2 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -180 0 0 {name=M2 l=0.26u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 -180 0 0 {name=l13 lab=INN}
 C {lab_pin.sym} 220 -210 0 0 {name=l14 lab=tail}
 C {lab_pin.sym} 220 -180 0 0 {name=l15 lab=VDD}
 C {lab_pin.sym} 220 -150 0 0 {name=l16 lab=x2}
 T {Input pair 8u/0.13u PMOS, bulk at VDD: gates at 0.14-0.36 V leave 0.7 V of source-gate voltage at 1.08 V;} 260 -230 0 0 0.25 0.25 {}
-T {8u rather than 4u took the offset sigma from 12 to 10 mV (the pair runs at high overdrive, so its 2 nm length spread counts); the loop moves it out of band.} 260 -210 0 0 0.25 0.25 {}
+T {16u/0.26u: area for its threshold spread (2.2 mV um over sqrt(WL)) and a length well above the kit's 2 nm length spread; wider at the weak tail's current} 260 -210 0 0 0.25 0.25 {}
+T {it runs at low overdrive (high gm/I), which divides the latch devices' spread. Larger areas cost input capacitance on OTA2's output.} 260 -195 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -100 -60 0 0 {name=M3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -120 -60 0 0 {name=l17 lab=y2}
 C {lab_pin.sym} -80 -90 0 0 {name=l18 lab=x1}
@@ -142,6 +147,26 @@ C {lab_pin.sym} 1180 250 0 0 {name=l102 lab=VSS}
 T {Inverters 0.5u/1u buffer y1, y2: each side sees the same load whatever the latch holds (a NOR latch loading y1, y2 directly} 700 300 0 0 0.25 0.25 {}
 T {gave a state-dependent Miller load and a 1 mV error at ff_hot). NAND latch (NMOS 1u in series, PMOS 1u): s2b low sets Q,} 700 320 0 0 0.25 0.25 {}
 T {s1b low sets QB; both high hold. All devices drawn in this leaf, so that it carries no sub-block.} 700 340 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 -670 0 0 {name=MS l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 140 -670 0 0 {name=l103 lab=g2}
+C {lab_pin.sym} 180 -700 0 0 {name=l104 lab=VDD}
+C {lab_pin.sym} 180 -670 0 0 {name=l105 lab=VDD}
+C {lab_pin.sym} 180 -640 0 0 {name=l106 lab=tail}
+C {sg13g2_pr/sg13_lv_pmos.sym} 340 -670 0 0 {name=MGP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 -670 0 0 {name=l107 lab=CLK}
+C {lab_pin.sym} 360 -700 0 0 {name=l108 lab=VDD}
+C {lab_pin.sym} 360 -670 0 0 {name=l109 lab=VDD}
+C {lab_pin.sym} 360 -640 0 0 {name=l110 lab=g2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -670 0 0 {name=MG1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 480 -670 0 0 {name=l111 lab=x1}
+C {lab_pin.sym} 520 -700 0 0 {name=l112 lab=g2}
+C {lab_pin.sym} 520 -670 0 0 {name=l113 lab=VSS}
+C {lab_pin.sym} 520 -640 0 0 {name=l114 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 -670 0 0 {name=MG2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 640 -670 0 0 {name=l115 lab=x2}
+C {lab_pin.sym} 680 -700 0 0 {name=l116 lab=g2}
+C {lab_pin.sym} 680 -670 0 0 {name=l117 lab=VSS}
+C {lab_pin.sym} 680 -640 0 0 {name=l118 lab=VSS}
 C {iopin.sym} 1400 -120 0 0 {name=p1 lab=VDD}
 C {iopin.sym} 1400 -90 0 0 {name=p2 lab=VSS}
 C {ipin.sym} 1400 -60 0 0 {name=p3 lab=INP}

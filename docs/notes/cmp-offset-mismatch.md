@@ -42,9 +42,42 @@ enough, and it costs delay at ss_cold (1.91 ns at a 3.8 mV sigma, against the 2 
 capacitance also grows (32u/0.26u is about 8 um2 of gate, several times the 20 fF that the ota_stb bench assumes
 on each OTA2 output).
 
-**Fix.** Not made: baciq_cmp is unchanged, and cmp_offset fails. A fix that holds at every corner needs a tail
-current that does not follow the corner (a biased tail from the bias block, or a pre-amplifier ahead of the
-StrongARM), with the input pair sized for about 3 mV sigma (16u/0.26u or larger) and OTA2's output load and
-cmp_delay checked again. Note for comparisons: the kit's MOS mismatch model draws different values for the same
-seed when ng changes between odd and even (its subcircuit takes another branch), so two sizings are compared by
-their sigma over many seeds, not seed by seed.
+**Fix.** A tail in two steps (schematic xschem/baciq_cmp, 2026-12-20). MT, the clock switch, is now weak
+(1u/0.26u): while x1, x2 charge it holds the input pair (now 16u/0.26u) at low overdrive, so the gain ahead of the
+latch stays high at ff_hot. A strong tail MS (8u/0.13u) joins once x1 or x2 passes an NMOS threshold: MG1, MG2
+(0.5u/0.13u, gates on x1, x2) pull its gate g2 low, and MGP (0.5u/0.13u, gate CLK) holds g2 at VDD in reset, so
+nothing draws current between decisions. The latch then regenerates on the full current, which keeps ss_cold and
+ss_hot in time; MS is common to both sides, so its own spread and the moment it joins move no offset. Four devices
+more (25 to 29); no port changes, no bias from outside.
+
+Figures (schematic, 2026-12-20):
+
+| run | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| cmpos, 8 samples: worst abs offset | 4.16 mV | 3.91 mV | 3.91 mV | 5.97 mV |
+| cmpos, 8 samples: sigma of the signed offset | 3.04 mV | 2.39 mV | 2.65 mV | 3.90 mV |
+| cmp: delay at 1 mV (limit 2 ns) | 1.01 ns | 1.60 ns | 1.62 ns | 0.72 ns |
+| cmp: supply current at 16 MHz | 6.3 uA | 3.7 uA | 4.4 uA | 11.7 uA |
+| cmp: kickback, differential / common mode | 21 / 168 mV | 13 / 93 mV | 14 / 100 mV | 28 / 252 mV |
+
+cmp_offset and cmp_delay are met on the schematic (cmpos run: 97 s of CPU for the 32 samples). The supply current,
+7.6 uW at tt, is inside the plan's 0.05 mW a comparator. The kickback (2 kOhm source, no load capacitance: an upper
+bound) grew in the differential from 11 to 21 mV at tt. The input capacitance at INP (an .ac scratch bench, tt) is
+19 fF in reset and 54 fF in a decided state, against 7.5 and 13 fF before: above the 20 fF that the ota_stb bench
+assumes on each OTA2 output while the comparator decides, about equal to it in reset.
+
+Scratch variants on the way (sigma over 16 seeds at ff_hot, delay at ss_cold; build/h6, not kept):
+
+| variant | sigma ff_hot | delay ss_cold |
+|---|---|---|
+| pair 12u/0.26u, tail mirrored from an always-on reference (rhigh or a long NMOS into a PMOS diode), 24u/0.26u + switch | 4.7 mV | 5.6 ns |
+| pair 12u/0.26u, two-step tail, MT 1u/0.26u | 5.9 mV | 1.48 ns |
+| pair 12u/0.26u, two-step tail, MT 0.5u/0.26u, MS joined by y1, y2 instead of x1, x2 | 4.7 mV | 2.61 ns |
+| pair 16u/0.4u, two-step tail, MT 0.5u/0.26u | 3.6 mV | 2.28 ns |
+| pair 16u/0.4u, two-step tail, MT 0.7u/0.26u | (not run) | 1.99 ns |
+
+The mirrored tail fails at ss_cold for want of headroom: at 1.08 V the stack of the input pair, the cross-coupled
+PMOS and NMOS needs the tail node near VDD, and a bias device in series with the switch takes 0.2-0.3 V from it.
+Open: the ff_hot sigma is 3.9 mV over 8 seeds (3.6-4.7 mV over 16 in the scratch variants), not yet the 3 mV aimed at;
+a longer pair (16u/0.4u) brings it toward 3.6 mV only with a tail too weak for ss_cold. The ota_stb bench's 20 fF load
+and OTA2's settling with the new input capacitance are not yet checked again.
