@@ -1,18 +1,24 @@
 * baciq_clkgen bench: phases, retimed selects and switch drivers with their modulator loads
 * The clock generator runs from a 16 MHz bench clock (150 ps edges, 100 Ohm source). The sequencer's selects come
-* from kit flip-flops on the same clock (D patterns from the bench): SEL toggles every sample, SIGA = SEL,
-* SIGB = !SEL; EXC holds twice, at 0 (samples 3 and 4) and at 1 (samples 5 and 6), so that both relations between
-* EXC and SEL occur and the feedback capacitor is handed over in both directions and also kept (E1 = E2, both
-* values); SHORT is high for samples 4 and 5 (TEST = 11 entered and left). QA and QB come from bench sources that
-* change 1.5 ns after CLK rises (1 kOhm, about the SR latch's output) in patterns that give every value of G ^ Q in
-* both halves.
+* from kit flip-flops on the same clock (D patterns from the bench). The run starts in a Phi2 (CLK low for 10 ns, all
+* nodes at 0 V: the exchange select E2 starts at 0, and that Phi2 hands the feedback capacitor to C2, E1 = 0), then
+* samples 0..3 (CLK rising at 10 ns + k 62.5 ns), analysed from the middle of Phi1 of sample 0; the run stops 1 ns
+* before sample 4. Every case is there once:
+*   SEL 1 0 1 0 toggles every sample (both directions), SIGA = SEL, SIGB = !SEL;
+*   EXC 1 1 0 0 after E1 = 0: the feedback capacitor is handed over in both directions (samples 0 and 2) and kept at
+*   both values (samples 1 and 3, E1 = E2), each with both signs G of each half;
+*   SHORT 1 1 0 0: TEST = 11 entered (SH set in Phi2 of sample 0: SMP off in samples 1 and 2) and left (SH cleared in
+*   Phi2 of sample 2: SMP on again in sample 3);
+*   QA 1 1 0 0, QB 0 1 1 0 (from bench sources that change 1.5 ns after CLK rises, 1 kOhm, about the SR latch's
+*   output): samples 0..3 give every value of (G, Q) in both halves, so DS and DX each turn on with both G.
 * Every output drives baciq_tg units of the modulator's count, channels at the level that they switch, plus 20 fF
 * of estimated wiring on each of NAME and NAMEB; P1 and P2 also the OTAs' CMFB switches; CKC the two comparators.
 * A switch counts as on while NAME > VDD/2 or NAMEB < VDD/2.
 * Prints:
 *   gap_ns          select_gap row: smallest time between a retimed select's change and an edge of the phases that
-*                   it gates (S, G, Q and the halves' selects against P2; E2 against P2 and P1E falling; E1, SH
-*                   against P1, P1E and the internal P1EE)
+*                   it gates (S, G, Q and the halves' decoded sign gx against P2; E2 against P2 and P1E falling;
+*                   SH against P1, P1E and the internal P1EE). E1 (E2 of the sample before) is held by the H gates
+*                   themselves, not by a latch: its timing is in break_ns and the exchange gaps
 *   nonoverlap_ns   smallest gap between the switches of the two phases: P1-gated and P2-gated groups, P1/P2,
 *                   O/X, SS/SX, DS/DX, I2A/I2B, SMP/ICM (p1p2_gap_ns: P1/P2 alone)
 *   exchange_gap_ns smallest gap in the exchange pairs H/V, RX/O, RX/H of each capacitor and H1/H2
@@ -31,9 +37,13 @@
 *   p1e_lead_ns, p1_width_ns, p2_width_ns, ckc_lead_ns, edge_ns (slowest 10-90% edge of every output and its
 *   complement, every edge), clkgen_current_ua, logic_errors (outputs against their equations in the middle of
 *   every phase, 0 expected)
+* Counts of crossings are sums of 0/1 vectors (mean times length), rounded with floor(x + 0.5): unrounded, a count of
+* 2.9999 ran a loop twice and left a measured time unset (docs/notes/clkgen-bench-run-time.md).
 * Cells: baciq_clkgen (with its baciq_g_* sub-blocks), baciq_cmp and baciq_tg come from signoff, and the kit's
 * sg13g2_dfrbp_1 and sg13g2_inv_1 too. A hand run includes build/xschem/baciq_clkgen.spice, baciq_cmp.spice,
 * baciq_tg.spice and the kit's sg13g2_stdcell.spice, with the models, ahead of this deck.
+* Run time: 259 ns with a 1 ns maximum step (the truncation-error control shortens it at every edge;
+* docs/notes/clkgen-bench-run-time.md).
 .include clkgen_loads.sp
 
 .param tper=62.5n tck=10n
@@ -48,30 +58,22 @@ vck ckr 0 pulse(0 {vdd} {tck} 150p 150p {tper/2-150p} {tper})
 rck ckr clk 100
 
 vrst rstn 0 pwl(0 0 4n 0 4.2n {vdd})
-* SEL D pattern, samples 0..9: 1 0 1 0 1 0 1 0 1 0 (toggles every sample)
+* SEL D pattern, samples 0..3: 1 0 1 0 (toggles every sample)
 vseld seld 0 pwl(0 {vdd} {tdk} {vdd} {tdk+0.2n} 0 {tdk+tper} 0 {tdk+tper+0.2n} {vdd} {tdk+2*tper} {vdd}
-+ {tdk+2*tper+0.2n} 0 {tdk+3*tper} 0 {tdk+3*tper+0.2n} {vdd} {tdk+4*tper} {vdd} {tdk+4*tper+0.2n} 0
-+ {tdk+5*tper} 0 {tdk+5*tper+0.2n} {vdd} {tdk+6*tper} {vdd} {tdk+6*tper+0.2n} 0 {tdk+7*tper} 0
-+ {tdk+7*tper+0.2n} {vdd} {tdk+8*tper} {vdd} {tdk+8*tper+0.2n} 0)
-* EXC D pattern, samples 0..9: 1 0 1 0 0 1 1 0 1 0 (holds at 0 in samples 3 and 4, at 1 in samples 5 and 6)
-vexcd excd 0 pwl(0 {vdd} {tdk} {vdd} {tdk+0.2n} 0 {tdk+tper} 0 {tdk+tper+0.2n} {vdd} {tdk+2*tper} {vdd}
-+ {tdk+2*tper+0.2n} 0 {tdk+4*tper} 0 {tdk+4*tper+0.2n} {vdd} {tdk+6*tper} {vdd} {tdk+6*tper+0.2n} 0
-+ {tdk+7*tper} 0 {tdk+7*tper+0.2n} {vdd} {tdk+8*tper} {vdd} {tdk+8*tper+0.2n} 0)
-* SHORT D pattern: high for samples 4 and 5
-vshd shd 0 pwl(0 0 {tdk+3*tper} 0 {tdk+3*tper+0.2n} {vdd} {tdk+5*tper} {vdd} {tdk+5*tper+0.2n} 0)
++ {tdk+2*tper+0.2n} 0)
+* EXC D pattern, samples 0..3: 1 1 0 0 (after E1 = 0: handed over in samples 0 and 2, kept at 1 in 1 and at 0 in 3)
+vexcd excd 0 pwl(0 {vdd} {tdk+tper} {vdd} {tdk+tper+0.2n} 0)
+* SHORT D pattern, samples 0..3: 1 1 0 0
+vshd shd 0 pwl(0 {vdd} {tdk+tper} {vdd} {tdk+tper+0.2n} 0)
 xfs sel seln clk seld rstn vdds 0 sg13g2_dfrbp_1
 xfe exc excn clk excd rstn vdds 0 sg13g2_dfrbp_1
 xfh short shortn clk shd rstn vdds 0 sg13g2_dfrbp_1
 xis sigb sel vdds 0 sg13g2_inv_1
 
-* QA per sample 1..9: 1 1 0 1 0 0 1 1 0; QB: 0 1 1 0 0 1 0 1 1 (every value of G ^ Q in both halves)
+* QA per sample 0..3: 1 1 0 0; QB: 0 1 1 0 (with G_A = 1 0 1 0 and G_B = 0 1 0 1, every value of (G, Q) in both halves)
 .param tq={tck+1.5n}
-vqa qar 0 pwl(0 0 {tq+tper} 0 {tq+tper+0.15n} {vdd} {tq+3*tper} {vdd} {tq+3*tper+0.15n} 0
-+ {tq+4*tper} 0 {tq+4*tper+0.15n} {vdd} {tq+5*tper} {vdd} {tq+5*tper+0.15n} 0
-+ {tq+7*tper} 0 {tq+7*tper+0.15n} {vdd} {tq+9*tper} {vdd} {tq+9*tper+0.15n} 0)
-vqb qbr 0 pwl(0 0 {tq+2*tper} 0 {tq+2*tper+0.15n} {vdd} {tq+4*tper} {vdd} {tq+4*tper+0.15n} 0
-+ {tq+6*tper} 0 {tq+6*tper+0.15n} {vdd} {tq+7*tper} {vdd} {tq+7*tper+0.15n} 0
-+ {tq+8*tper} 0 {tq+8*tper+0.15n} {vdd})
+vqa qar 0 pwl(0 0 {tq} 0 {tq+0.15n} {vdd} {tq+2*tper} {vdd} {tq+2*tper+0.15n} 0)
+vqb qbr 0 pwl(0 0 {tq+tper} 0 {tq+tper+0.15n} {vdd} {tq+3*tper} {vdd} {tq+3*tper+0.15n} 0)
 rqa qar qa 1k
 rqb qbr qb 1k
 
@@ -104,18 +106,18 @@ save vdd clk CKC i(vdd)
 + P1 P1B P1E P1EB P2 P2B SMP SMPB ICM ICMB I2A I2AB I2B I2BB H1 H1B H2 H2B V1 V1B V2 V2B RX1 RX1B RX2 RX2B
 + O1A O1AB X1A X1AB O2A O2AB X2A X2AB SSA SSAB SXA SXAB DSA DSAB DXA DXAB
 + O1B O1BB X1B X1BB O2B O2BB X2B X2BB SSB SSBB SXB SXBB DSB DSBB DXB DXBB
-+ xdut.p1eei xdut.s xdut.sb xdut.e2 xdut.e2b xdut.e1 xdut.e1b xdut.sh xdut.shb
-+ xdut.xha.g xdut.xha.gb xdut.xha.q xdut.xha.qb xdut.xha.so1n xdut.xha.sx1 xdut.xha.so2n xdut.xha.sx2 xdut.xha.sds xdut.xha.sxs
-+ xdut.xhb.g xdut.xhb.gb xdut.xhb.q xdut.xhb.qb xdut.xhb.so1n xdut.xhb.sx1 xdut.xhb.so2n xdut.xhb.sx2 xdut.xhb.sds xdut.xhb.sxs
-tran 200p 635n uic
++ xdut.p1een xdut.s xdut.sn xdut.e2 xdut.e2n xdut.sh xdut.shn
++ xdut.xha.g xdut.xha.gn xdut.xha.q xdut.xha.qn xdut.xha.gx xdut.xha.gxn
++ xdut.xhb.g xdut.xhb.gn xdut.xhb.q xdut.xhb.qn xdut.xhb.gx xdut.xhb.gxn
+tran 100p 259n 0 1n uic
 
 let vh = v(vdd)[0]/2
 let vlo10 = v(vdd)[0]*0.1
 let vhi90 = v(vdd)[0]*0.9
-* analysis window: from the middle of Phi1 of sample 1 to the end (samples 1..9); float_count from the middle of
-* the first Phi2 (which loads E1) on
-let tw = 92.5e-9
-let tf0 = 50e-9
+* analysis window: from the middle of Phi1 of sample 0 to the end (samples 0..3); float_count from 8 ns on, once the
+* first Phi2 has set H2
+let tw = 26e-9
+let tf0 = 8e-9
 let msk = time gt tw
 let np = length(time)
 let mk = msk[1,np-1]
@@ -142,8 +144,8 @@ foreach s $outs g1 g2 ckc
   let w = on_$s
   let pos = w gt 0
   let dd = pos[1,np-1] - pos[0,np-2]
-  let nr_$s = mean((dd gt 0.5)*mk)*(np-1)
-  let nf_$s = mean((dd lt -0.5)*mk)*(np-1)
+  let nr_$s = floor(mean((dd gt 0.5)*mk)*(np-1) + 0.5)
+  let nf_$s = floor(mean((dd lt -0.5)*mk)*(np-1) + 0.5)
   let r_$s = vector(nr_$s + 1)
   let f_$s = vector(nf_$s + 1)
   let k = 1
@@ -176,7 +178,7 @@ repeat 21
   let ov = (on_$pa[$&ip] + on_$pb[$&ip] - abs(on_$pa[$&ip] - on_$pb[$&ip]))/2
   let pos = ov gt 0
   let dd = pos[1,np-1] - pos[0,np-2]
-  let overlaps = overlaps + mean((dd gt 0.5)*mk)*(np-1)
+  let overlaps = overlaps + floor(mean((dd gt 0.5)*mk)*(np-1) + 0.5)
   let pairmin = 1
   foreach dir 1 2
     if $dir eq 1
@@ -252,9 +254,9 @@ end
 let inwin = (on_p1 le 0)*(on_p2 le 0)*(v(clk) lt vh)
 let msk0 = (time gt tf0)*(1 - inwin)
 * time points outside them at which both capacitors of a pair are off
-let fl_h = mean((on_h1 le 0)*(on_h2 le 0)*msk0)*np
-let fl_a = mean((on_o1a le 0)*(on_o2a le 0)*msk0)*np
-let fl_b = mean((on_o1b le 0)*(on_o2b le 0)*msk0)*np
+let fl_h = floor(mean((on_h1 le 0)*(on_h2 le 0)*msk0)*np + 0.5)
+let fl_a = floor(mean((on_o1a le 0)*(on_o2a le 0)*msk0)*np + 0.5)
+let fl_b = floor(mean((on_o1b le 0)*(on_o2b le 0)*msk0)*np + 0.5)
 * and how far on the better of each pair stays there (VDD/2 when one of them is fully on at every instant)
 let bh = (on_h1 + on_h2 + abs(on_h1 - on_h2))/2
 let ba = (on_o1a + on_o2a + abs(on_o1a - on_o2a))/2
@@ -268,8 +270,8 @@ let pos = bh gt 0
 let dd = pos[1,np-1] - pos[0,np-2]
 let mk0 = (time gt tf0)
 let mk0 = mk0[1,np-1]
-let nbf = mean((dd lt -0.5)*mk0)*(np-1)
-let nbr = mean((dd gt 0.5)*mk0)*(np-1)
+let nbf = floor(mean((dd lt -0.5)*mk0)*(np-1) + 0.5)
+let nbr = floor(mean((dd gt 0.5)*mk0)*(np-1) + 0.5)
 let bfa = vector(nbf + 1)
 let bri = vector(nbr + 1)
 let k = 1
@@ -358,14 +360,14 @@ while i lt nf_p2
 end
 
 * retimed selects: each change against every edge of the phases that it gates. Edge lists: P2 on and off (ep2);
-* P1E off (ep1e); P1 on and off, P1E on and off and the internal P1EE crossing VDD/2 (ep1)
-let pos = v(xdut.p1eei) gt vh
+* P1E off (ep1e); P1 on and off, P1E on and off and the internal P1EE (p1een) crossing VDD/2 (ep1)
+let pos = v(xdut.p1een) gt vh
 let dd = pos[1,np-1] - pos[0,np-2]
-let nee = mean((abs(dd) gt 0.5)*mk)*(np-1)
+let nee = floor(mean((abs(dd) gt 0.5)*mk)*(np-1) + 0.5)
 let ee = vector(nee + 1)
 let k = 1
 while k le nee
-  meas tran tx when v(xdut.p1eei)=$&vh cross=$&k td=$&tw > /dev/null
+  meas tran tx when v(xdut.p1een)=$&vh cross=$&k td=$&tw > /dev/null
   let ee[k-1] = tx
   let k = k + 1
 end
@@ -400,9 +402,9 @@ while i lt nee
   let m = m + 1
   let i = i + 1
 end
-set sela = ( xdut.s xdut.sb xdut.e2 xdut.e2b xdut.xha.g xdut.xha.gb xdut.xha.q xdut.xha.qb xdut.xha.so1n xdut.xha.sx1 xdut.xha.so2n xdut.xha.sx2 xdut.xha.sds xdut.xha.sxs xdut.xhb.g xdut.xhb.gb xdut.xhb.q xdut.xhb.qb xdut.xhb.so1n xdut.xhb.sx1 xdut.xhb.so2n xdut.xhb.sx2 xdut.xhb.sds xdut.xhb.sxs )
-set selb = ( xdut.e2 xdut.e2b )
-set selc = ( xdut.e1 xdut.e1b xdut.sh xdut.shb )
+set sela = ( xdut.s xdut.sn xdut.e2 xdut.e2n xdut.xha.g xdut.xha.gn xdut.xha.q xdut.xha.qn xdut.xha.gx xdut.xha.gxn xdut.xhb.g xdut.xhb.gn xdut.xhb.q xdut.xhb.qn xdut.xhb.gx xdut.xhb.gxn )
+set selb = ( xdut.e2 xdut.e2n )
+set selc = ( xdut.sh xdut.shn )
 let gap = 1
 let nsel = 0
 foreach grp 1 2 3
@@ -424,7 +426,7 @@ foreach grp 1 2 3
   foreach s $sels
     let pos = v($s) gt vh
     let dd = pos[1,np-1] - pos[0,np-2]
-    let nc = mean((abs(dd) gt 0.5)*mk)*(np-1)
+    let nc = floor(mean((abs(dd) gt 0.5)*mk)*(np-1) + 0.5)
     if $grp ne 2
       let nsel = nsel + nc
     end
@@ -452,8 +454,8 @@ set nodes = ( p1 p1b p1e p1eb p2 p2b smp smpb icm icmb i2a i2ab i2b i2bb h1 h1b 
 foreach n $nodes
   let pos = v($n) gt vh
   let dd = pos[1,np-1] - pos[0,np-2]
-  let nrn = mean((dd gt 0.5)*mk)*(np-1)
-  let nfn = mean((dd lt -0.5)*mk)*(np-1)
+  let nrn = floor(mean((dd gt 0.5)*mk)*(np-1) + 0.5)
+  let nfn = floor(mean((dd lt -0.5)*mk)*(np-1) + 0.5)
   let k = 1
   while k le nrn
     meas tran tr trig v($n) val=$&vlo10 rise=$&k td=$&tw targ v($n) val=$&vhi90 rise=$&k td=$&tw > /dev/null
@@ -472,18 +474,23 @@ foreach n $nodes
   end
 end
 
-* function: in the middle of every phase of samples 1..9, each output against its equation, from the retimed selects
+* function: in the middle of every phase of samples 0..3, each output against its equation, from the retimed selects
 * (a switch counts as on when NAME > VDD/2 or NAMEB < VDD/2); f1, f2: the phase; and (a*b),
 * or (a+b-a*b), not (1-a), xor (a+b-2*a*b). (No vector here may take a node's name, such as p1: it would hide that
 * node's voltage.)
 let logic_errors = 0
-let k = 1
-while k le 9
+let k = 0
+while k le 3
   foreach ph 1 2
     let tm = 10e-9 + k*62.5e-9 + 16e-9 + ($ph - 1)*31.25e-9
     meas tran lv find v(xdut.s) at=$&tm > /dev/null
     let ss = lv gt vh
-    meas tran lv find v(xdut.e1) at=$&tm > /dev/null
+    * E1 (the holder in Phi1) is E2 of the Phi2 before: the H gates hold it, no node carries it
+    let te1 = tm - (2 - $ph)*31.25e-9
+    if te1 lt 5e-9
+      let te1 = 5e-9
+    end
+    meas tran lv find v(xdut.e2) at=$&te1 > /dev/null
     let ee1 = lv gt vh
     meas tran lv find v(xdut.e2) at=$&tm > /dev/null
     let ee2 = lv gt vh
@@ -554,8 +561,9 @@ while k le 9
   let k = k + 1
 end
 
-* supply current of the clock generator alone, samples 2 to 9 (its own source vdd)
-meas tran iavg avg i(vdd) from=135n to=635n > /dev/null
+* supply current of the clock generator alone over three periods, 71 ns to 258.5 ns (samples 1..3: its own source
+* vdd; SEL toggles in each, EXC once)
+meas tran iavg avg i(vdd) from=71n to=258.5n > /dev/null
 
 let gap_ns = gap*1e9
 let nonoverlap_ns = nonoverlap*1e9

@@ -1,30 +1,0 @@
-v {xschem version=3.4.7 file_version=1.2}
-G {}
-K {type=subcircuit
-format="@name @pinlist @symname"
-template="name=x1"
-}
-V {}
-S {}
-E {}
-P 4 5 -30 -60 30 -60 30 60 -30 60 -30 -60 {}
-L 4 -40 -50 -30 -50 {}
-L 4 -40 -30 -30 -30 {}
-L 4 -40 -10 -30 -10 {}
-L 4 -40 10 -30 10 {}
-L 4 -40 30 -30 30 {}
-L 4 -40 50 -30 50 {}
-L 4 30 0 40 0 {}
-L 4 0 -70 0 -60 {}
-L 4 0 60 0 70 {}
-B 5 -42.5 -52.5 -37.5 -47.5 {name=A1 dir=in}
-B 5 -42.5 -32.5 -37.5 -27.5 {name=A2 dir=in}
-B 5 -42.5 -12.5 -37.5 -7.5 {name=B1 dir=in}
-B 5 -42.5 7.5 -37.5 12.5 {name=B2 dir=in}
-B 5 -42.5 27.5 -37.5 32.5 {name=C1 dir=in}
-B 5 -42.5 47.5 -37.5 52.5 {name=C2 dir=in}
-B 5 37.5 -2.5 42.5 2.5 {name=Y dir=out}
-B 5 -2.5 -72.5 2.5 -67.5 {name=VDD dir=inout}
-B 5 -2.5 67.5 2.5 72.5 {name=VSS dir=inout}
-T {AOI222} -24 -8 0 0 0.2 0.2 {}
-T {@name} 5 -80 0 0 0.2 0.2 {}

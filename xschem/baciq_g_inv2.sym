@@ -1,23 +1,0 @@
-v {xschem version=3.4.7 file_version=1.2}
-G {}
-K {type=subcircuit
-format="@name @pinlist @symname"
-template="name=x1"
-}
-V {}
-S {}
-E {}
-L 4 -40 0 -20 0 {}
-L 4 -20 -20 -20 20 {}
-L 4 -20 -20 15 0 {}
-L 4 -20 20 15 0 {}
-L 4 25 0 40 0 {}
-L 4 0 -40 0 -12 {}
-L 4 0 12 0 40 {}
-A 4 20 0 5 0 360 {}
-B 5 -42.5 -2.5 -37.5 2.5 {name=A dir=in}
-B 5 37.5 -2.5 42.5 2.5 {name=Y dir=out}
-B 5 -2.5 -42.5 2.5 -37.5 {name=VDD dir=inout}
-B 5 -2.5 37.5 2.5 42.5 {name=VSS dir=inout}
-T {@name} 5 -35 0 0 0.2 0.2 {}
-T {x2} -18 -6 0 0 0.15 0.15 {}

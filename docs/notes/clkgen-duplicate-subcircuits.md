@@ -16,3 +16,6 @@ definition is then only a warning. The comparator and the trim array are drawn w
 array's switch is the baciq_tg unit drawn in place), so no two leaves share a sub-block; baciq_g_* serve the clock
 generator. The cmp and clkgen decks include no leaf netlist (signoff supplies the cells; a hand run includes them).
 Any instance of baciq_tg with m inside a subcircuit (the FE) still needs baciq_tg defined once in the deck.
+
+Since the redesign with gate delays the clock generator's sub-blocks are baciq_g_half, baciq_g_latch and
+baciq_g_latchb, drawn with kit devices alone (wide devices with ng fingers, never m); the gates are drawn in place.

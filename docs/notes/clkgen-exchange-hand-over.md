@@ -29,3 +29,10 @@ changing or not.
 signoff sim clkgen (schematic): float_count = 0 and hold_min_v = VDD/2 at tt, ss_cold, ss_hot and ff_hot.
 break_ns (the holder's H off to the new H on) is 0.69 ns at ff_hot, 0.89 ns at tt, 1.24 ns at ss_hot and 1.36 ns at
 ss_cold. P2 stays at 27.03 ns or more.
+
+Since revised (docs/notes/clkgen-gate-delays.md): the early P2 of the hold controls is now P2H = ckcd & yh, yh a
+long-channel delay of the loaded P1, and E1 is no longer a latch: each H gate holds its own output
+(H1B = !(E2 (H1 | P2H) | H1 P1)), with P1 from the loaded output so that the holder leaves after every P1 switch
+(docs/notes/clkgen-hold-release.md, clkgen-e1-latch.md). The equations are unchanged. signoff sim clkgen (schematic,
+2026-12-20): break_ns 0.315 ns at ff_hot, 0.38 at tt, 0.49 at ss_cold, 0.58 at ss_hot; float_count 0, hold_min_v
+within 5 mV of VDD/2.

@@ -14,3 +14,7 @@ comparators still fire on CKC at CLK's rise, now 0.75-1.55 ns before P2 turns of
 The three steps were made for a make-before-break hand-over of the feedback capacitor between P1E and P1, since
 replaced (docs/notes/clkgen-exchange-hand-over.md). They stay: the reset switches open first, then the samplers'
 summing sides, then P1.
+
+Since replaced: the RC cells (and ckd) are gone; P2 turns off a long-channel delay (ckcd) after CKC, and the end of
+Phi1 takes its three steps from one signal P1EE side by side (re for P1E, rr for P1). signoff sim clkgen (schematic,
+2026-12-20): P2 >= 27.0 ns (ss_hot), P1 >= 30.6 ns, CKC 0.37-0.73 ns before P2 turns off.

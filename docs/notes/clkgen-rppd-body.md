@@ -6,3 +6,6 @@ Cause: the kit's rppd symbol defaults its body to sub!, which inside a subcircui
 drives.
 
 Fix: body=VSS on the resistor (the substrate is VSS).
+
+Since replaced: the clock generator has no rppd resistor (design review R1); its delays are gates
+(docs/notes/clkgen-gate-delays.md).
