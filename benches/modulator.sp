@@ -4,7 +4,7 @@ Baciq transistor modulator: 288 cycles at 16 MHz, coherent -6 dBFS complex tone 
 * registers OUTI(n), OUTQ(n) on the falling edge inside sample n. The post-processing (python3 -m
 * baciq.post_modulator) reads streams.txt at t_n + T, analyses n = 32..287 (256 samples, tone at bin 66, band bins
 * 60-68, periodic Hann window) and prints sndr_db and tone_dbfs.
-* Sources are the bench's, each through a source impedance (the supply's at ngspice's floor). The input is a
+* Sources are the bench's, each through a source impedance (the supply through a pad and bond wire). The input is a
 * complex tone I = 0.2 cos(wt), Q = 0.2 sin(wt) volts differential (-6 dBFS of the 0.4 V full scale) from a 200 Ohm
 * source a side (a mixer's output), common mode VCMI. Common-mode nodes start from .ic at their targets
 * (design-review DR14): the OTAs' outputs and summing nodes, and their CMFB control nodes.
@@ -16,14 +16,14 @@ Baciq transistor modulator: 288 cycles at 16 MHz, coherent -6 dBFS complex tone 
 .include ../spice/baciq_mod.spice
 * The leaves (build/xschem) and the kit's standard cells are supplied by signoff; `signoff sim` runs this deck.
 
-* ---- supply (measured) and bench references, the references through a small source resistance
-* VDD through RVDD = 0, which ngspice raises to its floor of 1e-12 Ohm, with 1 nF at the pad: the setting with which
-* the whole run at tt finishes. With other supplies and references the run stopped on 'timestep too small' part-way
-* (docs/notes/modulator-timestep-too-small.md). Through 1e-12 Ohm the supply current that ngspice reports is wrong,
-* so power_mw of this deck is not a figure of the circuit (the power row stays open in signoff/pending).
+* ---- supply (measured) and bench references, each through a source impedance
+* VDD through the pad and bond wire's 0.5 Ohm from the bench source; the IP's own decoupling (500 pF of MOS
+* capacitance in spice/baciq_mod.spice) holds the on-chip supply. The bond wire's inductance (about 1 nH) is left
+* out: with the 500 pF it rings at about 225 MHz after every clock edge (Q about 3), which the run would have to
+* resolve at every edge for no figure that this bench reads. power_mw is this source's current over the analysed
+* samples.
 VDD vddsrc 0 {vdd}
-RVDD vddsrc vdd 0
-CVDD vdd 0 1n
+RVDD vddsrc vdd 0.5
 VCMI vcmisrc 0 0.2
 RCMI vcmisrc vcmi 10
 VCMX vcmxsrc 0 0.8
@@ -77,10 +77,10 @@ CLQ outq 0 10f
 * KLU: the default sparse solver spent most of a run refactoring this matrix (docs/notes/modulator-run-time.md);
 * a 2 ns maximum step, which the truncation-error control shortens at every edge. Trapezoidal integration and
 * reltol 1e-3 here (the other benches keep gear and 1e-4): device evaluation of about 1,800 PSP transistors is 90% of
-* the run, and these settings take a third of the time points (docs/notes/modulator-run-time.md).
-* itl4 = 25: up to 25 Newton iterations at a time point before the step is cut (ngspice's default is 10; 50 and 100
-* stopped at the same point as 25).
-.option klu method=trap reltol=1e-3 itl4=25
+* the run, and these settings take a third of the time points (docs/notes/modulator-run-time.md). Where a Newton
+* failure cuts the step, KLU refactors with the pivot order of the transient's start and may not recover where
+* ngspice's Sparse solver does, which costs 2.7 times the CPU time here (docs/notes/modulator-timestep-too-small.md).
+.option klu method=trap reltol=1e-3
 .tran 0.1n {tstop} 0 2n
 .save v(outi) v(outq) i(VDD) i(VREFP) i(VREFN) i(VCMX) i(VCMO) i(VCMI) v(ibias)
 

@@ -1,36 +1,91 @@
 # Modulator deck: 'timestep too small' part-way through the run
 
-Seen: whole modulator runs (signoff sim and ngspice on the run's deck, one thread, KLU, trapezoidal rule and reltol
-1e-3 unless named) stopped with "Timestep too small ... trouble with node X" a few nanoseconds after a clock's
-rising edge, at points that moved with every change to the deck:
+Seen: whole modulator runs stop with "Timestep too small ... trouble with node X" a few nanoseconds after a clock's
+rising edge: at ss_cold after 4.20 us, ss_hot after 8.39 us and ff_hot after 15.89 us of 18.07 us in the CI run
+(VDD through ngspice's 1e-12 Ohm floor with 1 nF at the pad), at other points with other supplies and references.
+The typical run finishes only with that supply, through which the supply current reads wrong (a 1.2 V source into
+1 kOhm through 1e-12 Ohm reads 1.11 mA), so the power row cannot be read from it.
 
-| VDD | references | stopped at | node X |
+## Short decks that stop
+
+Schematic, ngspice-45, one thread, KLU, the deck's trapezoidal rule at reltol 1e-3, references through 10 Ohm, VDD
+through 0.5 Ohm with no capacitor at the pad, three cycles (about 60-95 CPU-seconds each), 2026-12-20. Each was run
+through ngspice's shared library with a callback on every rejected time point: a rejection after a Newton failure
+comes back with the step cut to exactly 1/8, a truncation-error rejection with the step that the error estimate
+asks for. The sequencer was the one built from the work tree that day (two flip-flops fewer than the committed one).
+
+| deck | corner (supply) | stop | at the last accepted point |
 |---|---|---|---|
-| 0.5 Ohm | 10 Ohm | tt 2.135 us (gear, reltol 1e-4); 12.3 ns (reltol 1e-3 and 3e-4, three-cycle runs) | vdd |
-| 0.5 Ohm, 1 nF | 10 Ohm | tt 3.135 us; ss_cold 139 ns | vdd |
-| 1 mOhm, 1 nF | 10 Ohm | tt 948 ns | vdd |
-| 1e-12 Ohm, 1 nF | 10 Ohm | ss_cold 4.20 us, ss_hot 8.39 us, ff_hot 15.89 us (the CI run); tt 1.45 us (abstol 1e-10, vntol 1e-5); tt with the deck's own settings ran all 289 cycles | vdd |
-| on the node | 10 Ohm | tt 450 ns; ss_cold 2.82 us | vcmo, vcmi |
-| on the node | on the node | tt 2.95 us, 1.07 us (xmu 0.3), 1.26 us (xmu 0.45); ss_cold 4.58 us; ff_hot 887 ns | ibias |
+| S1 | tt models, 27 C, 1.08 V | 75.39 ns | clock generator delay cell xd2b switching (its RC node crossing the inverter's threshold), 2.9 ns after CLK rises: the start of Phi1 |
+| S2 | ss_cold | 139.05 ns | the same cell, 4.0 ns after CLK rises |
+| S3 | ss_hot | 76.07 ns | 3.6 ns after CLK rises |
+| S4 | ss_cold, gear instead of trap | 76.24 ns | 3.7 ns after CLK rises |
 
-Cause, as far as found: node X is the first node, in the netlist's order, whose voltage had not settled when
-ngspice gave up; making one node's source ideal only moved the name to the next node in the list, so X is not the
-cause. The raw data of the 948 ns stop (every node over the last 12 ns) showed nothing outside the rails: the
-comparators regenerating, the sequencer's flip-flops clocked, the supply current normal. A Newton iteration that
-fails at a normal step and keeps failing as ngspice cuts the step eightfold, down to 2.5e-21 s, points at a part of
-the circuit whose equations have no smooth solution at that instant (a model discontinuity or a node without
-capacitance); which part, was not found. One hint: with the poly resistors of the clock generator and of the OTAs'
-Miller zeros replaced by ideal resistors (a scratch copy, not the design), the 948 ns stop was passed. The kit's
-rppd model (r3_cmc) warns at the operating point that V(i1,c) exceeds its vmax.
+Every stop is one instant at which Newton fails at the deck's step and at every step after it: eleven failures,
+the step cut eightfold each time from about 0.5 ns to 6e-20 s, then the stop. Before it the runs have no Newton
+failure or one or two that recover after one cut; all other rejections are truncation-error rejections. The node
+named ("vdd", once "ibias") is only the first unconverged node in ngspice's order: at the failing instant the
+iterates diverge everywhere. The kit's r3_cmc model (rppd) warns that V(i1,c) exceeds vmax; its vmax is 9.9e9 V, so
+the warning only says that an iterate put an rppd's internal node above 9.9e9 V. It comes from every rppd at once
+(the OTAs' first, being first in the device list), also during the gmin stepping of the operating point: a symptom
+of the divergence, not its origin. With a copy of the model at vmax = 1.6 V the clock generator's delay resistors
+also pass 1.6 V in single iterates of accepted points (ordinary Newton overshoot).
 
-Also seen: with the supply through 1e-12 Ohm, the supply current that ngspice reports is wrong (a 1.2 V source
-into 1 kOhm through 1e-12 Ohm reads 1.11 mA); the run that finished that way printed power_mw = -3.09 and is not
-used for the power row.
+The 4-cycle typical deck of the CI's setting (1e-12 Ohm, 1 nF; committed sequencer): 856 time points, 186
+rejected: 185 truncation-error rejections, 80 of them in the 5 ns after CLK rises and 101 in the 6 ns after it
+falls, and one Newton failure, at 137.61 ns (2.6 ns after a rising edge), which recovered after one cut. Its 4,700
+iterations are 5.5 a point; the one failure cost 100 of them: ngspice raises any itl4 below 100 to 100, so the deck's
+itl4 = 25 has no effect.
 
-Fix, for now: none found. The deck keeps the one setting with which the whole typical run finishes (VDD through
-RVDD = 0, which ngspice raises to 1e-12 Ohm, with 1 nF at the pad; references through 10 Ohm; benches/modulator.sp
-names the integration settings), because the function_tt row needs a whole run. Its supply current is wrong, so the
-power row stays open, and the slow and fast corners that stop are on the pending list. The deck with ideal sources
-on the supply and reference nodes, which would read the supply current right, stopped at tt after 2.95 us. The cause
-stays open: the next step is a short deck that reaches one stop quickly, with the rppd resistors and the comparators'
-latches swapped one at a time.
+## Swaps, one kind of device at a time (scratch copies)
+
+| swap | S1 | S2 | S3 | S4 |
+|---|---|---|---|---|
+| none | stops 75.39 ns | stops 139.05 ns | stops 76.07 ns | stops 76.24 ns |
+| OTAs' Miller-zero rppd as ideal resistors of the same value | passes (1 failure recovered, 75.37 ns) | passes (no failure) | passes (1 recovered) | |
+| OTAs' Miller-zero rppd as a triode NMOS (gate at VDD, on the output side) | passes (no failure) | passes (no failure) | passes (1 recovered at 76.07 ns) | stops 13.78 ns |
+| clock generator's 7 rppd as ideal resistors | passes (no failure) | stops 13.87 ns | passes (2 recovered) | |
+| all rppd as ideal resistors | | passes (2 recovered, 13.87 and 77.0 ns) | | |
+| cap_cmim without its 55 mOhm series resistor | passes (no failure) | | | |
+| a clock generator without poly resistors or RC cells (a draft), with the triode-NMOS Miller zero | | | | stops 12.15 ns |
+| the triode-NMOS Miller zero, and the modulator's instance moved before the bench sources in the deck (no circuit change) | | | | stops 76.21 ns ("ibias") |
+
+No swap removes the stops: each one that passes a stop makes another deck stop earlier, and moving one line of the
+netlist moves a stop by 60 ns. So the stops are not one device's model: at the start of Phi1 the circuit's equations
+are hard for Newton, and whether ngspice gets past depends on round-off (the solver's ordering), which every change
+moves. The rppd resistors are not the cause (with none at all, S2 still has its failures at 13.87 ns, recovered by
+chance). The comparators' latches, the sequencer's kit cells and the switches were not swapped.
+
+## The solver: KLU does not recover where Sparse does
+
+One of the short decks that stops (ss_cold models at 1.08 V, gear, VDD through 0.5 Ohm and no pad capacitor, the
+draft clock generator without poly resistors and the triode-NMOS Miller zero; it stops at 12.147 ns, 2.1 ns after
+the first rising edge of CLK, 44-54 CPU-seconds) was run twice more by hand, 2026-12-20, to 25 ns: as it is (KLU), it
+stops at 12.1472 ns as before; with `klu` dropped from its option line (ngspice's default Sparse 1.3 solver, all else
+the same) it runs through. Run through the shared library with the rejection callback, the Sparse run has one Newton
+failure at the same instant (12.147216 ns, at a step of 0.486 ns), recovers at the step cut to 61 ps, and goes on;
+under KLU the same first failure is followed by ten more at every smaller step down to 6e-20 s. The Newton failure
+itself is the circuit's (a step of half a nanosecond across the start of Phi1, where latches regenerate, switches
+close onto charged capacitors and the drivers draw their current through the supply); that the run cannot recover is
+KLU's: ngspice refactors with KLU's pivot order from the start of the transient (a full reordering only follows a
+singular matrix), and as the step falls by eight each time the capacitive terms C/h grow by eight, so the stale
+pivots lose the solution. Sparse checks its pivots at each factorisation and reorders where one has become too small.
+Other settings on the KLU deck did not help: gmin 1e-10 and pivrel 0.1 stopped at the same instant, pivrel 0.9 failed
+its operating point.
+
+## Fix
+
+None found; no design change is made for this. Not tried yet: looking into why Newton cannot converge at any step
+at the start of Phi1 (nodes that only switches and junctions hold, the clock generator's slow RC edge into a
+minimum inverter, the P1 drivers' current through the supply), the comparators' latches, and a whole run of the
+clock generator without RC cells once it is built. The deck keeps VDD through 1e-12 Ohm with 1 nF at the pad, the
+one setting with which the whole typical run finished; the power row stays open and the slow and fast corners stay
+on the pending list.
+
+A real supply was tried on short decks only (schematic, tt, 1.2 V, 27 C, four cycles, VDD through 0.5 Ohm and 1 nH,
+no pad capacitor, averages over cycles 1-3, 2026-12-20): with no on-chip decoupling the run finished but the on-chip
+supply rang from 1.133 to 1.297 V after the clock edges, and the supply read 2.61 mW; with 500 pF of thin-oxide NMOS
+capacitance from VDD to VSS (gate at VDD, 19,700 um x 2 um: about 12.7 fF/um2, 2 um keeps its channel resistance
+near 0.04 Ohm; about 16 uA of gate leakage) the supply stayed within 1.196-1.200 V and read 2.64 mW (2.20 mA), beside
+the block runs' 2.88 mW at tt (sequencer and bias not counted). It is not in the design or the deck yet: no whole
+run has been made with it, and a change of the deck moves the stops.
