@@ -6,7 +6,7 @@ LEAVES := baciq_ota1 baciq_ota2 baciq_cmp baciq_tg baciq_bias baciq_clkgen baciq
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(LEAVES))
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists seq test pytest signoff modulator cubic clean
+.PHONY: all netlists seq test pytest signoff modulator modulator-reltol cubic crossed clean
 all: netlists seq
 
 netlists: $(NETLISTS)
@@ -40,6 +40,22 @@ modulator: all
 	signoff sim signoff/baciq.toml modulator --corner tt --out build/modulator_tt
 	@ls build/modulator_tt/spec/modulator/tt/spectrum.* 2>/dev/null || true
 
+# The solver's tolerance checked (design review R5): the modulator deck at tt once more with reltol 1e-4 in place of
+# its 2e-3, everything else the same; its sndr_db and tone_dbfs go beside the sign-off run's in
+# docs/notes/modulator-run-time.md (within 1 dB and 0.1 dB, or the deck's tolerance changes). About three times the
+# deck's CPU time. The configuration under build/modulator_reltol is written here from signoff/baciq.toml.
+modulator-reltol: all
+	@mkdir -p build/modulator_reltol
+	@grep -q '^\.option .*reltol=2e-3' benches/modulator.sp || { echo "benches/modulator.sp has no reltol=2e-3 option line"; exit 1; }
+	sed -e '/^\.option /s/reltol=2e-3/reltol=1e-4/' -e 's#\.\./spice/#../../spice/#' benches/modulator.sp \
+	  > build/modulator_reltol/modulator_reltol.sp
+	@{ echo '# Written by make modulator-reltol from signoff/baciq.toml: its [library] and [spice], and the deck at reltol 1e-4.'; \
+	  echo 'include = "signoff/baciq.limits.toml"'; echo; \
+	  awk '/^\[/ { keep = ($$0 == "[library]" || $$0 == "[spice]") } keep' signoff/baciq.toml; \
+	  printf '[[bench]]\nname = "modulator_reltol"\ndeck = "build/modulator_reltol/modulator_reltol.sp"\npost = "python3 -m baciq.post_modulator"\nminutes = 300\n'; \
+	} > build/modulator_reltol/modulator_reltol.toml
+	signoff sim build/modulator_reltol/modulator_reltol.toml modulator_reltol --corner tt --out build/modulator_reltol/run
+
 # The first stage's cubic error at the four corners (benches/cubic.sp, post-processed by python3 -m baciq.post_cubic;
 # it prints gain_a1 and cubic_dbc for the model). No row reads it, and CI runs every configuration in signoff/ whole,
 # so it stands in none of them: this target writes a small one under build/cubic (the locked limits, the [library]
@@ -54,6 +70,170 @@ cubic: netlists
 	  printf '[[bench]]\nname = "cubic"\ndeck = "benches/cubic.sp"\npost = "python3 -m baciq.post_cubic"\n'; \
 	} > build/cubic/cubic.toml
 	signoff sim build/cubic/cubic.toml cubic --corner $(CUBIC_CORNERS) -j $(CUBIC_JOBS) --out build/cubic/run
+
+# The crossed corners: the locked corners (tt, ss_cold, ss_hot, ff_hot) pair slow with low supply and fast with high;
+# the specification's range (1.08 to 1.32 V, -40 to 85 C) also allows these crossings, at which each block's short
+# bench runs once before the corners count as closed: slow and cold at high supply (ss_cold_hv), fast at low supply
+# hot and cold (ff_hot_lv, ff_cold_lv), and passives against transistors (ss_hot_bcs, ss_cold_bcs, ff_hot_wcs).
+# CI runs every configuration in signoff/ whole and this one is not there: the target writes it under build/crossed
+# with its own corners and without the locked limits file (whose four corners would run too, since each row runs at
+# every corner of its configuration unless --corner names others), the [library] and [spice] tables of
+# signoff/baciq.toml, the five benches, and the rows that those benches feed, copied here: the specification's
+# settling, ota_pm and ota_cm_pm, and the project's own select_gap, cmp_delay and trim_cover (trim_cover and
+# iq_gain_error nominal only here, no mismatch samples). Not the modulator (about an hour a corner).
+# The blocks' benches run first; then the netlists are built again and the clock generator and comparator benches
+# run last, from the netlists of that moment: build/crossed/clocked.version records the date, the commit and the
+# md5sums of build/xschem/baciq_clkgen.spice and baciq_cmp.spice that they ran. A missed row in the first step does
+# not stop the second (make prints it as ignored); the results are in docs/notes/crossed-corners.md.
+CROSSED_JOBS ?= 3
+define CROSSED_HEAD
+kind = "models"
+kit = "ihp-sg13g2"
+
+[models]
+no_liberty = "an analog modulator whose figures are judged by the specification rows below, so no Liberty describes it"
+
+[[corner]]
+name = "ss_cold_hv"
+process = "ss"
+vdd = 1.32
+temp = -40
+res = "wcs"
+cap = "wcs"
+hbt = "wcs"
+
+[[corner]]
+name = "ff_hot_lv"
+process = "ff"
+vdd = 1.08
+temp = 85
+res = "bcs"
+cap = "bcs"
+hbt = "bcs"
+
+[[corner]]
+name = "ff_cold_lv"
+process = "ff"
+vdd = 1.08
+temp = -40
+res = "bcs"
+cap = "bcs"
+hbt = "bcs"
+
+[[corner]]
+name = "ss_hot_bcs"
+process = "ss"
+vdd = 1.08
+temp = 85
+res = "bcs"
+cap = "bcs"
+hbt = "bcs"
+
+[[corner]]
+name = "ss_cold_bcs"
+process = "ss"
+vdd = 1.08
+temp = -40
+res = "bcs"
+cap = "bcs"
+hbt = "bcs"
+
+[[corner]]
+name = "ff_hot_wcs"
+process = "ff"
+vdd = 1.32
+temp = 85
+res = "wcs"
+cap = "wcs"
+hbt = "wcs"
+
+endef
+define CROSSED_ROWS
+[[bench]]
+name = "ota_stb"
+deck = "benches/ota_stb.sp"
+
+[[bench]]
+name = "settle"
+deck = "benches/settle.sp"
+
+[[bench]]
+name = "iqcap"
+deck = "benches/iqcap.sp"
+
+[[bench]]
+name = "clkgen"
+deck = "benches/clkgen.sp"
+
+[[bench]]
+name = "cmp"
+deck = "benches/cmp.sp"
+
+[[spec]]
+name = "settling"
+figure = "settle.error_pct"
+max = 0.1
+unit = "%"
+about = "First integrator error 25 ns after a full-scale step (the specification's row; schematic here)"
+
+[[spec]]
+name = "ota_pm"
+figure = "ota_stb.pm_deg"
+min = 55
+unit = "deg"
+about = "OTA differential loop phase margin, both clock phases, schematic"
+
+[[spec]]
+name = "ota_cm_pm"
+figure = "ota_stb.cm_pm_deg"
+min = 55
+unit = "deg"
+about = "OTA common-mode feedback loop phase margin, both clock phases, schematic"
+
+[[spec]]
+name = "select_gap"
+figure = "clkgen.gap_ns"
+min = 1
+unit = "ns"
+about = "Smallest gap between a retimed select's change and an edge of the phases it gates (project's own row)"
+
+[[spec]]
+name = "cmp_delay"
+figure = "cmp.delay_ns"
+max = 2
+unit = "ns"
+about = "Comparator decision time at 1 mV differential input (project's own row)"
+
+[[spec]]
+name = "trim_cover"
+figure = "iqcap.trim_margin_steps"
+min = 1
+unit = "steps"
+about = "Trim steps to spare beyond the code that best matches C_inQ to C_inI, nominal (project's own row)"
+
+[[spec]]
+name = "iq_gain_error"
+figure = "iqcap.gain_err_pct"
+min = -0.21
+max = 0.21
+unit = "%"
+stretch = true
+about = "Pre-trim I/Q input capacitor gain error C_inQ(code 8) / C_inI - 1, nominal (project's own row)"
+endef
+export CROSSED_HEAD CROSSED_ROWS
+crossed: netlists
+	@mkdir -p build/crossed
+	@{ echo '# Written by make crossed: the crossed corners, the [library] and [spice] of signoff/baciq.toml, five benches and their rows.'; \
+	  printf '%s\n' "$$CROSSED_HEAD"; \
+	  awk '/^\[/ { keep = ($$0 == "[library]" || $$0 == "[spice]") } keep' signoff/baciq.toml; \
+	  printf '%s\n' "$$CROSSED_ROWS"; \
+	} > build/crossed/crossed.toml
+	signoff validate build/crossed/crossed.toml
+	-signoff sim build/crossed/crossed.toml ota_stb settle iqcap -j $(CROSSED_JOBS) --out build/crossed/blocks
+	$(MAKE) netlists
+	@{ date -u '+%F %T UTC'; git log -1 --format=%h; md5sum build/xschem/baciq_clkgen.spice build/xschem/baciq_cmp.spice; } \
+	  | tee build/crossed/clocked.version
+	signoff sim build/crossed/crossed.toml clkgen cmp -j $(CROSSED_JOBS) --out build/crossed/clocked
 
 clean:
 	rm -rf build

@@ -65,8 +65,15 @@ XMOD vdd 0 inip inin inqp inqn vcmi vcmx vcmo vrefp vrefn ibias clk rstn test1 t
 CLI outi 0 10f
 CLQ outq 0 10f
 
-* OTA outputs and summing nodes, and the OTAs' switched-capacitor CMFB control nodes (output sinks VC,
-* first-stage sinks VC1), which are held only by charge
+* The run starts from these node voltages (uic), not from a DC operating point. A clocked circuit of latches, charge-
+* held plates and CMFB nodes has no well-posed operating point: ngspice reached one only by gmin or source stepping
+* (singular-matrix warnings at floating capacitor plates and at the transistors' internal noise nodes), failed it at
+* ss_cold, and the runs that started from it stopped on 'timestep too small' a nanosecond after a later clock edge
+* (docs/notes/modulator-timestep-too-small.md). Given: the OTA outputs and summing nodes, and the OTAs' switched-
+* capacitor CMFB control nodes (output sinks VC, first-stage sinks VC1), which are held only by charge (design-review
+* DR14). Every other node starts at 0 V: the supply charges the decoupling through the pad's 0.5 Ohm in the first
+* nanoseconds (0.25 ns time constant) and the logic settles, with the sequencer in reset for the first 30 ns and 32
+* cycles before the analysed samples.
 .ic v(xmod.oa1p)=0.25 v(xmod.oa1n)=0.25 v(xmod.ob1p)=0.25 v(xmod.ob1n)=0.25
 + v(xmod.xbe.oa2p)=0.25 v(xmod.xbe.oa2n)=0.25 v(xmod.xbe.ob2p)=0.25 v(xmod.xbe.ob2n)=0.25
 + v(xmod.xfe.sap)=0.8 v(xmod.xfe.san)=0.8 v(xmod.xfe.sbp)=0.8 v(xmod.xfe.sbn)=0.8
@@ -74,14 +81,38 @@ CLQ outq 0 10f
 + v(xmod.xfe.xotaa.vc)=0.41 v(xmod.xfe.xotab.vc)=0.41 v(xmod.xbe.xotaa.vc)=0.41 v(xmod.xbe.xotab.vc)=0.41
 + v(xmod.xfe.xotaa.vc1)=0.39 v(xmod.xfe.xotab.vc1)=0.39 v(xmod.xbe.xotaa.vc1)=0.37 v(xmod.xbe.xotab.vc1)=0.37
 
+* Every capacitor plate that its switches can leave floating starts at its level, with no charge on its capacitor
+* beyond the common modes (summing plates at VCMX, output plates at VCMO, DAC reference plates at the references,
+* input plates and the trim units' switched plates at VCMI).
+.ic v(xmod.xfe.xsta.c1sa)=0.8 v(xmod.xfe.xsta.c1oa)=0.25 v(xmod.xfe.xsta.c1sb)=0.8 v(xmod.xfe.xsta.c1ob)=0.25
++ v(xmod.xfe.xsta.c2sa)=0.8 v(xmod.xfe.xsta.c2oa)=0.25 v(xmod.xfe.xsta.c2sb)=0.8 v(xmod.xfe.xsta.c2ob)=0.25
++ v(xmod.xfe.xsta.dp2)=0.8 v(xmod.xfe.xsta.dn2)=0.8 v(xmod.xfe.xsta.dp1)=0.4 v(xmod.xfe.xsta.dn1)=0.8
++ v(xmod.xfe.xstb.c1sa)=0.8 v(xmod.xfe.xstb.c1oa)=0.25 v(xmod.xfe.xstb.c1sb)=0.8 v(xmod.xfe.xstb.c1ob)=0.25
++ v(xmod.xfe.xstb.c2sa)=0.8 v(xmod.xfe.xstb.c2oa)=0.25 v(xmod.xfe.xstb.c2sb)=0.8 v(xmod.xfe.xstb.c2ob)=0.25
++ v(xmod.xfe.xstb.dp2)=0.8 v(xmod.xfe.xstb.dn2)=0.8 v(xmod.xfe.xstb.dp1)=0.4 v(xmod.xfe.xstb.dn1)=0.8
++ v(xmod.xbe.xsta.c1sa)=0.8 v(xmod.xbe.xsta.c1oa)=0.25 v(xmod.xbe.xsta.c1sb)=0.8 v(xmod.xbe.xsta.c1ob)=0.25
++ v(xmod.xbe.xsta.c2sa)=0.8 v(xmod.xbe.xsta.c2oa)=0.25 v(xmod.xbe.xsta.c2sb)=0.8 v(xmod.xbe.xsta.c2ob)=0.25
++ v(xmod.xbe.xsta.dp2)=0.8 v(xmod.xbe.xsta.dn2)=0.8 v(xmod.xbe.xsta.dp1)=0.4 v(xmod.xbe.xsta.dn1)=0.8
++ v(xmod.xbe.xstb.c1sa)=0.8 v(xmod.xbe.xstb.c1oa)=0.25 v(xmod.xbe.xstb.c1sb)=0.8 v(xmod.xbe.xstb.c1ob)=0.25
++ v(xmod.xbe.xstb.c2sa)=0.8 v(xmod.xbe.xstb.c2oa)=0.25 v(xmod.xbe.xstb.c2sb)=0.8 v(xmod.xbe.xstb.c2ob)=0.25
++ v(xmod.xbe.xstb.dp2)=0.8 v(xmod.xbe.xstb.dn2)=0.8 v(xmod.xbe.xstb.dp1)=0.4 v(xmod.xbe.xstb.dn1)=0.8
++ v(xmod.xfe.ip1)=0.2 v(xmod.xfe.ip2)=0.8 v(xmod.xfe.xkip.n0)=0.2 v(xmod.xfe.xkip.n1)=0.2 v(xmod.xfe.xkip.n2)=0.2
++ v(xmod.xfe.xkip.n3)=0.2 v(xmod.xfe.in1)=0.2 v(xmod.xfe.in2)=0.8 v(xmod.xfe.xkin.n0)=0.2 v(xmod.xfe.xkin.n1)=0.2
++ v(xmod.xfe.xkin.n2)=0.2 v(xmod.xfe.xkin.n3)=0.2 v(xmod.xfe.qp1)=0.2 v(xmod.xfe.qp2)=0.8 v(xmod.xfe.xkqp.n0)=0.2
++ v(xmod.xfe.xkqp.n1)=0.2 v(xmod.xfe.xkqp.n2)=0.2 v(xmod.xfe.xkqp.n3)=0.2 v(xmod.xfe.qn1)=0.2 v(xmod.xfe.qn2)=0.8
++ v(xmod.xfe.xkqn.n0)=0.2 v(xmod.xfe.xkqn.n1)=0.2 v(xmod.xfe.xkqn.n2)=0.2 v(xmod.xfe.xkqn.n3)=0.2
++ v(xmod.xbe.ap1)=0.25 v(xmod.xbe.ap2)=0.8 v(xmod.xbe.an1)=0.25 v(xmod.xbe.an2)=0.8 v(xmod.xbe.bp1)=0.25
++ v(xmod.xbe.bp2)=0.8 v(xmod.xbe.bn1)=0.25 v(xmod.xbe.bn2)=0.8
+
 * KLU: the default sparse solver spent most of a run refactoring this matrix (docs/notes/modulator-run-time.md);
 * a 2 ns maximum step, which the truncation-error control shortens at every edge. Trapezoidal integration and
-* reltol 1e-3 here (the other benches keep gear and 1e-4): device evaluation of about 1,800 PSP transistors is 90% of
-* the run, and these settings take a third of the time points (docs/notes/modulator-run-time.md). Where a Newton
+* reltol 2e-3 here (the other benches keep gear and 1e-4): device evaluation of about 1,300 PSP transistors is 90% of
+* the run; reltol 2e-3 took 29% fewer Newton iterations than 1e-3 over two cycles at tt and keeps the whole run within
+* CI's time (docs/notes/modulator-run-time.md; `make modulator-reltol` runs it at 1e-4 for the check). Where a Newton
 * failure cuts the step, KLU refactors with the pivot order of the transient's start and may not recover where
 * ngspice's Sparse solver does, which costs 2.7 times the CPU time here (docs/notes/modulator-timestep-too-small.md).
-.option klu method=trap reltol=1e-3
-.tran 0.1n {tstop} 0 2n
+.option klu method=trap reltol=2e-3
+.tran 0.1n {tstop} 0 2n uic
 .save v(outi) v(outq) i(VDD) i(VREFP) i(VREFN) i(VCMX) i(VCMO) i(VCMI) v(ibias)
 
 * supply power over the analysed samples (VDD only); reference and bias currents beside it
