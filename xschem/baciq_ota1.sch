@@ -208,8 +208,12 @@ C {lab_pin.sym} 820 150 0 0 {name=lM8Bb lab=VSS}
 T {Stage 2. M6: 40u/0.26u, 25 x the VXR replica: 270 uA a side at tt, gm6 = 2.3 mS. The Phi1 loop (feedback 0.9) crosses
 at 250 MHz, where the feedback network's own switches already lag 20 deg; at 170 uA a side its margin fell by 6 deg.
 M7: 50u/0.5u, all under the output CMFB (VC); 0.5u keeps the VC node light (Vdsat 0.12 V, saturated at the 0.14 V edge).
-Cm = 440 fF (17.07 um square): GBW 270 MHz at tt, 206 MHz at ss_hot. Rz = rppd 1u/5.5u = 1.5 kOhm; a larger Rz pulls the
-Phi1 crossover out faster than its zero adds phase (1.9 kOhm: 360 MHz, 59 deg at ss_cold in the sizing runs).} 1400 -700 0 0 0.25 0.25 {}
+Cm = 440 fF (17.07 um square): GBW 270 MHz at tt, 206 MHz at ss_hot. Rz = MZ, an NMOS 1.5u/0.5u in triode, gate at VDD, between
+Cm's bottom plate and the output (at the output's 0.14-0.36 V it has 0.5-0.9 V of overdrive; on the X side, 0.44-0.81 V, it would
+be off at a corner). A poly resistor here stopped the modulator run on 'timestep too small' (docs/notes/modulator-timestep-too-small.md).
+Rz at OUT = 0.25 V: 1.5 kOhm at tt, 1.6k ss_cold, 2.6k ss_hot, 1.6k ff_hot (1.25k-3.6k over the window); 1.5 kOhm at tt is where the
+Phi1 margin peaks: a larger Rz pulls the Phi1 crossover out faster than its zero adds phase (2.3k: 54 deg at tt; 1.1k: 59 deg).
+L = 0.5u, not 0.13u: at the same W/L the short device's higher threshold gave 2.6 times the Rz at ss_cold, and 4 times over the window.} 1400 -700 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -400 0 0 {name=M6A l=0.26u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 -430 0 0 {name=lM6As lab=VDD}
 C {lab_pin.sym} 1380 -400 0 0 {name=lM6Ag lab=XA}
@@ -230,18 +234,22 @@ C {lab_pin.sym} 1920 120 0 0 {name=lM7Bd lab=OUTN}
 C {lab_pin.sym} 1880 150 0 0 {name=lM7Bg lab=VC}
 C {lab_pin.sym} 1920 180 0 0 {name=lM7Bs lab=VSS}
 C {lab_pin.sym} 1920 150 0 0 {name=lM7Bb lab=VSS}
-C {sg13g2_pr/rppd.sym} 1600 -250 0 0 {name=RZA w=1e-6 l=5.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1600 -280 0 0 {name=lRZAp lab=XA}
-C {lab_pin.sym} 1600 -220 0 0 {name=lRZAm lab=ZA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1580 -250 0 0 {name=MZA l=0.5u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1600 -280 0 0 {name=lMZAd lab=ZA}
+C {lab_pin.sym} 1560 -250 0 0 {name=lMZAg lab=VDD}
+C {lab_pin.sym} 1600 -220 0 0 {name=lMZAs lab=OUTP}
+C {lab_pin.sym} 1600 -250 0 0 {name=lMZAb lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1600 -50 0 0 {name=CMA model=cap_cmim w=17.07e-6 l=17.07e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1600 -80 0 0 {name=lCMAt lab=ZA}
-C {lab_pin.sym} 1600 -20 0 0 {name=lCMAb lab=OUTP}
-C {sg13g2_pr/rppd.sym} 2100 -250 0 0 {name=RZB w=1e-6 l=5.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2100 -280 0 0 {name=lRZBp lab=XB}
-C {lab_pin.sym} 2100 -220 0 0 {name=lRZBm lab=ZB}
+C {lab_pin.sym} 1600 -80 0 0 {name=lCMAt lab=XA}
+C {lab_pin.sym} 1600 -20 0 0 {name=lCMAb lab=ZA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 -250 0 0 {name=MZB l=0.5u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2100 -280 0 0 {name=lMZBd lab=ZB}
+C {lab_pin.sym} 2060 -250 0 0 {name=lMZBg lab=VDD}
+C {lab_pin.sym} 2100 -220 0 0 {name=lMZBs lab=OUTN}
+C {lab_pin.sym} 2100 -250 0 0 {name=lMZBb lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 2100 -50 0 0 {name=CMB model=cap_cmim w=17.07e-6 l=17.07e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2100 -80 0 0 {name=lCMBt lab=ZB}
-C {lab_pin.sym} 2100 -20 0 0 {name=lCMBb lab=OUTN}
+C {lab_pin.sym} 2100 -80 0 0 {name=lCMBt lab=XB}
+C {lab_pin.sym} 2100 -20 0 0 {name=lCMBb lab=ZB}
 T {Output CMFB (Castello): CC 75 fF (7.02 um) from each output to VC, the M7 gates; CS 40 fF (5.11 um) charged to VB7 - VCMO
 in P2 and put across CC in P1. Steady state: VCM(out) = VCMO + (VC - VB7), a few mV with the replica VB7. Top plates (c0) on the
 VC side. 75/40 fF: the DM load on the output stays near 0.1 pF; the CM loop (gain 2-4, M7 gates 0.27 pF on VC) keeps a PM above 120 deg.

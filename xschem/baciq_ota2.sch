@@ -206,7 +206,9 @@ C {lab_pin.sym} 820 180 0 0 {name=lM8Bs lab=VSS}
 C {lab_pin.sym} 820 150 0 0 {name=lM8Bb lab=VSS}
 T {Stage 2. M6: 14.4u/0.26u (nine 1.6u fingers, matching the replica), 92 uA a side at tt, gm6 = 0.84 mS: the output carries
 only the 0.5 pF feedback path and the comparator. M7: 18u/0.5u, all under the output CMFB (VC). Cm = 200 fF (11.49 um square):
-GBW 200 MHz at tt, 152 MHz at ss_hot (about 0.75 of OTA1's). Rz = rppd 1u/12u = 3.2 kOhm, the zero scaled with 1/gm6 and Cm.} 1400 -700 0 0 0.25 0.25 {}
+GBW 200 MHz at tt, 152 MHz at ss_hot (about 0.75 of OTA1's). Rz = MZ, an NMOS 1u/0.7u in triode, gate at VDD, between Cm's
+bottom plate and the output (as baciq_ota1, where the reason is given): 3.1 kOhm at tt at OUT = 0.25 V, the zero scaled with
+1/gm6 and Cm; 3.2k ss_cold, 5.3k ss_hot, 3.2k ff_hot (2.5k-7.2k over the window).} 1400 -700 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -400 0 0 {name=M6A l=0.26u w=14.4u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 -430 0 0 {name=lM6As lab=VDD}
 C {lab_pin.sym} 1380 -400 0 0 {name=lM6Ag lab=XA}
@@ -227,18 +229,22 @@ C {lab_pin.sym} 1920 120 0 0 {name=lM7Bd lab=OUTN}
 C {lab_pin.sym} 1880 150 0 0 {name=lM7Bg lab=VC}
 C {lab_pin.sym} 1920 180 0 0 {name=lM7Bs lab=VSS}
 C {lab_pin.sym} 1920 150 0 0 {name=lM7Bb lab=VSS}
-C {sg13g2_pr/rppd.sym} 1600 -250 0 0 {name=RZA w=1e-6 l=12e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1600 -280 0 0 {name=lRZAp lab=XA}
-C {lab_pin.sym} 1600 -220 0 0 {name=lRZAm lab=ZA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1580 -250 0 0 {name=MZA l=0.7u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1600 -280 0 0 {name=lMZAd lab=ZA}
+C {lab_pin.sym} 1560 -250 0 0 {name=lMZAg lab=VDD}
+C {lab_pin.sym} 1600 -220 0 0 {name=lMZAs lab=OUTP}
+C {lab_pin.sym} 1600 -250 0 0 {name=lMZAb lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1600 -50 0 0 {name=CMA model=cap_cmim w=11.49e-6 l=11.49e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1600 -80 0 0 {name=lCMAt lab=ZA}
-C {lab_pin.sym} 1600 -20 0 0 {name=lCMAb lab=OUTP}
-C {sg13g2_pr/rppd.sym} 2100 -250 0 0 {name=RZB w=1e-6 l=12e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2100 -280 0 0 {name=lRZBp lab=XB}
-C {lab_pin.sym} 2100 -220 0 0 {name=lRZBm lab=ZB}
+C {lab_pin.sym} 1600 -80 0 0 {name=lCMAt lab=XA}
+C {lab_pin.sym} 1600 -20 0 0 {name=lCMAb lab=ZA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 -250 0 0 {name=MZB l=0.7u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2100 -280 0 0 {name=lMZBd lab=ZB}
+C {lab_pin.sym} 2060 -250 0 0 {name=lMZBg lab=VDD}
+C {lab_pin.sym} 2100 -220 0 0 {name=lMZBs lab=OUTN}
+C {lab_pin.sym} 2100 -250 0 0 {name=lMZBb lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 2100 -50 0 0 {name=CMB model=cap_cmim w=11.49e-6 l=11.49e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2100 -80 0 0 {name=lCMBt lab=ZB}
-C {lab_pin.sym} 2100 -20 0 0 {name=lCMBb lab=OUTN}
+C {lab_pin.sym} 2100 -80 0 0 {name=lCMBt lab=XB}
+C {lab_pin.sym} 2100 -20 0 0 {name=lCMBb lab=ZB}
 T {Output CMFB (Castello): CC 40 fF (5.11 um) from each output to VC, the M7 gates; CS 20 fF (3.60 um) charged to VB7 - VCMO
 in P2 and put across CC in P1. Steady state: VCM(out) = VCMO + (VC - VB7). Top plates (c0) on the VC side.
 40/20 fF, about half of OTA1's, with M7 gates of 0.1 pF on VC: the CM loop gain is 2-4 with a PM above 120 deg.
