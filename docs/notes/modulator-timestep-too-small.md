@@ -73,19 +73,50 @@ pivots lose the solution. Sparse checks its pivots at each factorisation and reo
 Other settings on the KLU deck did not help: gmin 1e-10 and pivrel 0.1 stopped at the same instant, pivrel 0.9 failed
 its operating point.
 
+## With the new clock generator, the comparator and a real supply
+
+After the clock generator without poly resistors or RC cells (318 transistors), the comparator with its two-step
+tail, and VDD through 0.5 Ohm with the IP's 500 pF MOS decoupling (all schematic, signoff sim or ngspice by hand on
+signoff's run folders, one thread, 2026-12-20):
+
+| deck | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| DC operating point, KLU, trap, reltol 1e-3 (whole runs) | stopped by hand after 18 min, no stop till then | operating point failed (gmin and source stepping) | stops 75.3 ns | stops 198.9 ns |
+| the ff_hot deck to 230 ns: VDD through 1 mOhm in place of 0.5 Ohm | | | | runs through |
+| the same: an ideal 500 pF in place of the MOS decoupling; none at all | | | | stops 198.9 ns; stops 74.1 ns |
+| the same: cap_cmim without its 55 mOhm series resistor (a renamed copy) | | | | stops 198.9 ns |
+| the same: Sparse in place of KLU | | | | stops 198.9 ns |
+| the same: the OTAs' rppd Miller-zero resistors as ideal resistors | | | | stops 198.9 ns |
+| no operating point: uic, the supply ramped over 5 ns | stops 2.2 ns | stops 2.4 ns | stops 2.5 ns | runs 230 ns |
+| uic, the supply stepped (charging the decoupling through 0.5 Ohm), every floating plate given its level, reltol 1e-3 (four cycles) | runs | runs | runs | runs |
+| the same, a whole run | stops 324.1 ns | | | |
+| the 324 ns deck with the OTAs' rppd as ideal resistors (to 350 ns) | runs | | | |
+| the committed deck: uic, reltol 2e-3, the OTAs' Miller zero as a triode NMOS (six cycles) | runs | stops 18.79 ns | runs | runs |
+| the 18.79 ns deck: cshunt 1e-17 F on every node (to 60 ns) | | runs | | |
+| the 18.79 ns deck run again from its .control with a 1.9 ns maximum step | | stops 18.79 ns | | |
+
+The ss_cold stop of the committed deck comes at the same instant with another maximum step, so it is no accident of
+the step sequence; the one at 198.9 ns stayed with every device swap tried at ff_hot, and with Sparse. The DC
+operating point was the worst start (the circuit's floating plates and latches leave it ill-posed): the deck now
+starts from uic with every node that only charge holds at its level. The OTAs' Miller-zero resistors are triode
+NMOS devices now (xschem/baciq_ota1.sch, baciq_ota2.sch: phase margins 62.2 deg worst, ff_hot, ota_stb with the
+networks as built, 2026-12-20), which removed the one stop that the rppd resistors were shown to cause (324 ns).
+
 ## Fix
 
-None found; no design change is made for this. Not tried yet: looking into why Newton cannot converge at any step
-at the start of Phi1 (nodes that only switches and junctions hold, the clock generator's slow RC edge into a
-minimum inverter, the P1 drivers' current through the supply), the comparators' latches, and a whole run of the
-clock generator without RC cells once it is built. The deck keeps VDD through 1e-12 Ohm with 1 nF at the pad, the
-one setting with which the whole typical run finished; the power row stays open and the slow and fast corners stay
-on the pending list.
+Not found. Made on the way: the clock generator without poly resistors, the OTAs' Miller zero as a triode NMOS, the
+real supply with the IP's decoupling, and the start from uic. What is left: the stop at ss_cold 18.79 ns (and
+whatever a whole run at ss_hot and ff_hot meets) is still to be traced to its node; the next step is a deck that
+writes every node at the last accepted point before such a stop and a look at which node's equation has no
+solution there (a node without capacitance, or a model's discontinuity), then the comparators' latches and the
+sequencer's kit cells swapped one at a time, which were never swapped. The slow and fast corners stay on the
+pending list.
 
 A real supply was tried on short decks only (schematic, tt, 1.2 V, 27 C, four cycles, VDD through 0.5 Ohm and 1 nH,
 no pad capacitor, averages over cycles 1-3, 2026-12-20): with no on-chip decoupling the run finished but the on-chip
 supply rang from 1.133 to 1.297 V after the clock edges, and the supply read 2.61 mW; with 500 pF of thin-oxide NMOS
 capacitance from VDD to VSS (gate at VDD, 19,700 um x 2 um: about 12.7 fF/um2, 2 um keeps its channel resistance
 near 0.04 Ohm; about 16 uA of gate leakage) the supply stayed within 1.196-1.200 V and read 2.64 mW (2.20 mA), beside
-the block runs' 2.88 mW at tt (sequencer and bias not counted). It is not in the design or the deck yet: no whole
-run has been made with it, and a change of the deck moves the stops.
+the block runs' 2.88 mW at tt (sequencer and bias not counted). The decoupling is now in spice/baciq_mod.spice and
+the deck's VDD goes through 0.5 Ohm, without the bond wire's inductance, which rang with the decoupling at about
+225 MHz after every edge.
