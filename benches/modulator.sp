@@ -106,12 +106,16 @@ CLQ outq 0 10f
 
 * KLU: the default sparse solver spent most of a run refactoring this matrix (docs/notes/modulator-run-time.md);
 * a 2 ns maximum step, which the truncation-error control shortens at every edge. Trapezoidal integration and
-* reltol 2e-3 here (the other benches keep gear and 1e-4): device evaluation of about 1,300 PSP transistors is 90% of
-* the run; reltol 2e-3 took 29% fewer Newton iterations than 1e-3 over two cycles at tt and keeps the whole run within
-* CI's time (docs/notes/modulator-run-time.md; `make modulator-reltol` runs it at 1e-4 for the check). Where a Newton
-* failure cuts the step, KLU refactors with the pivot order of the transient's start and may not recover where
-* ngspice's Sparse solver does, which costs 2.7 times the CPU time here (docs/notes/modulator-timestep-too-small.md).
-.option klu method=trap reltol=2e-3
+* reltol 2e-3 here (the other benches keep gear and 1e-4): device evaluation of about 1,200 PSP transistors is 90% of
+* the run; reltol 2e-3 took 29% fewer Newton iterations than 1e-3 over two cycles at tt (docs/notes/modulator-run-
+* time.md; `make modulator-reltol` runs the deck at 1e-4 for the check).
+* chgtol = 1e-15 C, a tenth of ngspice's default: the truncation-error control bounds each device's charge error by
+* the larger of reltol times its charge and chgtol, and the comparators' and latches' internal nodes hold only a few
+* fF: at the default 1e-14 C the control did not see them, let the step grow to a nanosecond while a comparator
+* regenerated slowly from a small input, and Newton then had to cross the whole regeneration in one step and failed
+* at every smaller step (the 'timestep too small' stops, a few ns after CLK rises when the comparators fire:
+* docs/notes/modulator-timestep-too-small.md).
+.option klu method=trap reltol=2e-3 chgtol=1e-15
 .tran 0.1n {tstop} 0 2n uic
 .save v(outi) v(outq) i(VDD) i(VREFP) i(VREFN) i(VCMX) i(VCMO) i(VCMI) v(ibias)
 
