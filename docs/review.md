@@ -11,9 +11,9 @@ also stands in signoff/pending where it concerns a row of the specification.
 |---|---|---|
 | DR1 sigma-on-every-charge | tests/test_loops.py: the swapped loop written charge by charge (input crossed for Q, sigma on the carried state, the DAC and the stage-2 sample) equals the reference loop sample for sample; the planted error (sigma only on the carried charge) does not match and puts the tone at the image. Transistor run: `make modulator` (schematic, tt), tone at +4.125 MHz. | met: in the model (tests/test_loops.py) and in the transistor modulator at tt, tone at +4.125 MHz, 48.98 dB SNDR, noise notch at +4 MHz (signoff sim of benches/modulator.sp at tt, 2026-12-20, post-processed by python3 -m baciq.post_modulator; schematic) |
 | DR2 deswap-timing | tests/test_loops.py: de-swapping with the previous sample's SEL fails; rtl/baciq_seq.sv de-swaps on CLK's falling edge with the SEL of the sample that the decision belongs to. The logic bench against the Python reference streams (logic_bench row) is not built. | met in the model; logic bench pending (not built) |
-| DR3 select-retiming | benches/clkgen.sp, project row select_gap (gap_ns >= 1 ns at every corner): every select is retimed by a latch open only while the switches it gates are off. | met on the schematic: 1.52-3.05 ns over tt, ss_cold, ss_hot and ff_hot, least at ff_hot (the CI run (.ci/run on a clean clone, signoff run, 2026-12-20)); no overlap, float or logic error at tt (signoff sim clkgen, 2026-12-20) |
+| DR3 select-retiming | benches/clkgen.sp, project row select_gap (gap_ns >= 1 ns at every corner): every select is retimed by a latch open only while the switches it gates are off. | met on the schematic of the 318-transistor clock generator: 1.64 ns at tt, 1.36 ns at ff_hot, the least of the four corners (signoff sim clkgen at the four corners, 2026-12-20, docs/notes/clkgen-gate-delays.md); 1.36 ns also the least of six crossed corners (make crossed, 2026-12-20); no overlap, float or logic error at any of them |
 | DR4 frozen-mode-controls | rtl/baciq_seq.sv: EXC toggles in every TEST code, SIGA and SIGB are separate and both 0 in 01/10; tests/test_loops.py: TEST 01 and 10 each equal the low-pass loop bit for bit and read a DC input back. The short transistor run in 01/10 with a DC input is not built. | met in the model; transistor run pending (not built) |
-| DR5 settle-step | benches/settle.sp: one half's stage 1 with its loads, the sigma = -1 step through the exchange switches, both signs, read 25 ns after Phi2 starts against the circuit's own settled value (the same deck with Phi2 stretched by 500 ns). | met on the schematic: 0.0041% and 0.0045% for the two signs at tt, 0.035% at ss_hot, the worst of four corners (signoff sim settle, 2026-12-20; the same in the CI run (.ci/run on a clean clone, signoff run, 2026-12-20)); the extracted figure is pending with the drawn first stage (fe-layout) |
+| DR5 settle-step | benches/settle.sp: one half's stage 1 with its loads, the sigma = -1 step through the exchange switches, both signs, read 25 ns after Phi2 starts against the circuit's own settled value at the end of the same, stretched Phi2 (one run, 250 ps maximum step, 24 warm-up periods so that the CMFB has settled: docs/notes/settle-one-run.md). | met on the schematic: 0.018% at tt, 0.047% at ss_hot, the worst of four corners (signoff sim settle, 2026-12-20, before the OTAs' triode Miller zero; the figures with it are in the CI run of docs/ci-budget.md); the held state before the step at ss_cold depends on the start-up (step 3% smaller to 7% larger than meant, same note); the extracted figure is pending with the drawn first stage (fe-layout) |
 | DR6 measurement-window | python/baciq/spectrum.py (periodic Hann, tone bins k-1..k+1, noise bandwidth) and tests/test_spectrum.py: a known tone within 0.1 dB, a factor of 2 and a swapped I/Q caught, a non-periodic 256-sample ideal-loop record (median over 40 phases) within 2 dB of a long record, garbled inputs fail. | met |
 | DR7 sqnr-headroom | `python3 -m baciq.search` (python/baciq/coefficients.toml): clipped states, four tone bins (one 48 kHz above 4 MHz), three phases, 16,384-sample records, the noise budget and a +-3% spread, admitting only points that convert a sustained 0 dBFS tone without overload. Best worst-record SNDR 52.05 dB at a1/b1 = 0.775, b2/(2 a2 b1) = 1 (reference loop, model arithmetic). | missed: 52.05 dB against the model row's 56 dB; first recorded attempt toward out-of-reach |
 | DR8 overload-recovery | The search's burst records: the chosen point returns within 1 dB of its SNDR 184 samples after a 0 dBFS burst and 212 after +3 dBFS; states clip at +-1.0 full scale; maximum stable amplitude 0.0 dBFS (reference loop). | met in the reference loop; the model's case is pending with the model |
@@ -22,7 +22,7 @@ also stands in signoff/pending where it concerns a row of the specification.
 | DR11 output-window | a1 = 0.18 and a2 = 0.705 put the -6 dBFS states' 99.9th percentile at 0.55 and 0.53 full scale (0.22 V differential); OTA DC gain at the window's edges (0.14/0.36 V) 61.8 dB at ss_hot, benches/ota_stb.sp. | states met; the plan's 72 dB gain budget missed (61.8-65.5 dB; no locked row) |
 | DR12 dac-levels | spice/baciq_stage.spice: each DAC plate swaps between VREFP and VREFN every sample; no plate is ever parked at a mid level. | met (by construction, read in the netlist) |
 | DR13 bias-headroom | xschem/baciq_bias.sch: wide-swing cascoded mirrors fed forward from IBIAS (no self-biased loop); each output 9.87-10.12 uA into an OTA's IBN at the four corners (hand run of the schematic). | met (hand run, schematic) |
-| DR14 cmfb-start | benches/modulator.sp starts the OTAs' outputs, summing nodes and CMFB control nodes from .ic and analyses only after 32 cycles; benches/settle.sp starts from uic and runs 8 warm-up periods before its steps. | met: the modulator at tt starts from these .ic values and converts from the first analysed sample (48.98 dB, signoff sim of benches/modulator.sp at tt, 2026-12-20, post-processed by python3 -m baciq.post_modulator) |
+| DR14 cmfb-start | benches/modulator.sp starts from uic (no DC operating point) with the OTAs' outputs, summing nodes and CMFB control nodes at their targets and every floating capacitor plate at its level, and analyses only after 32 cycles; benches/settle.sp starts from uic and runs 24 warm-up periods, printing how far the CMFB still moves (cmfb_drift_mv). | met at tt (the modulator converts from the first analysed sample); settle's CMFB moves 0.11-0.28 mV in its last warm-up period at the four corners (signoff sim settle, 2026-12-20) |
 
 ## Second review of the plan
 

@@ -92,6 +92,7 @@ signoff's run folders, one thread, 2026-12-20):
 | the same, a whole run | stops 324.1 ns | | | |
 | the 324 ns deck with the OTAs' rppd as ideal resistors (to 350 ns) | runs | | | |
 | the committed deck: uic, reltol 2e-3, the OTAs' Miller zero as a triode NMOS (six cycles) | runs | stops 18.79 ns | runs | runs |
+| the same, whole runs (a clean-clone CI run, stopped once the modulator had failed) | stops 3.449 us | stops 18.79 ns | stops 2.075 us | stops 1.136 us |
 | the 18.79 ns deck: cshunt 1e-17 F on every node (to 60 ns) | | runs | | |
 | the 18.79 ns deck run again from its .control with a 1.9 ns maximum step | | stops 18.79 ns | | |
 
@@ -102,21 +103,29 @@ starts from uic with every node that only charge holds at its level. The OTAs' M
 NMOS devices now (xschem/baciq_ota1.sch, baciq_ota2.sch: phase margins 62.2 deg worst, ff_hot, ota_stb with the
 networks as built, 2026-12-20), which removed the one stop that the rppd resistors were shown to cause (324 ns).
 
+## Cause
+
+The ss_cold stop of the committed deck at 18.79 ns (six cycles, uic, reltol 2e-3) was run again with every node
+saved (`.save all`, the same 60 ns deck: saving more does not move the stop, a shorter tstop does, since ngspice caps
+the step at tstop/50). Between the last two accepted points, 17.71 and 18.79 ns, a step of 1.08 ns, the nodes that
+moved most were the internal nodes of both comparators: x1, x2 from 0.77 to 0.93 V and y1, y2 from 0.21-0.25 to
+0.30-0.42 V, 8.8 ns after CKC rose, i.e. the comparators still regenerating, slowly, from a near-zero input (the
+start gives the OTA2 outputs equal voltages). A regenerating latch grows exponentially; the truncation-error control
+bounds each device's charge error by the larger of reltol times its charge and chgtol, and ngspice's chgtol of
+1e-14 C is above every charge that a node of a few fF holds (1 fF x 1 V = 1e-15 C): the control was blind to these
+nodes, let the step grow to a nanosecond over the slow start of the regeneration, and Newton then had to cross the
+snap in one step. It fails there at every step, since the cut steps start from the same point past which the
+solution has jumped; KLU makes it worse (its stale pivots, above), but Sparse met the same wall at 198.9 ns. Every
+stop seen was a few nanoseconds after CLK rose, when the comparators fire, and moved with any change because which
+sample's input is small enough to slow a decision does.
+
+The same 60 ns deck with chgtol = 1e-15 C ran through (and with 1e-16); two cycles at tt cost 33.1 s against
+26.2 s at the default and 38.4 s at the former reltol 1e-3 (ngspice by hand on signoff's run folders, 2026-12-20,
+the machine shared).
+
 ## Fix
 
-Not found. Made on the way: the clock generator without poly resistors, the OTAs' Miller zero as a triode NMOS, the
-real supply with the IP's decoupling, and the start from uic. What is left: the stop at ss_cold 18.79 ns (and
-whatever a whole run at ss_hot and ff_hot meets) is still to be traced to its node; the next step is a deck that
-writes every node at the last accepted point before such a stop and a look at which node's equation has no
-solution there (a node without capacitance, or a model's discontinuity), then the comparators' latches and the
-sequencer's kit cells swapped one at a time, which were never swapped. The slow and fast corners stay on the
-pending list.
-
-A real supply was tried on short decks only (schematic, tt, 1.2 V, 27 C, four cycles, VDD through 0.5 Ohm and 1 nH,
-no pad capacitor, averages over cycles 1-3, 2026-12-20): with no on-chip decoupling the run finished but the on-chip
-supply rang from 1.133 to 1.297 V after the clock edges, and the supply read 2.61 mW; with 500 pF of thin-oxide NMOS
-capacitance from VDD to VSS (gate at VDD, 19,700 um x 2 um: about 12.7 fF/um2, 2 um keeps its channel resistance
-near 0.04 Ohm; about 16 uA of gate leakage) the supply stayed within 1.196-1.200 V and read 2.64 mW (2.20 mA), beside
-the block runs' 2.88 mW at tt (sequencer and bias not counted). The decoupling is now in spice/baciq_mod.spice and
-the deck's VDD goes through 0.5 Ohm, without the bond wire's inductance, which rang with the decoupling at about
-225 MHz after every edge.
+The deck sets chgtol = 1e-15 C (benches/modulator.sp, with the reason beside it). Made on the way, each for its own
+reason: the clock generator without poly resistors, the OTAs' Miller zero as a triode NMOS, the real supply with the
+IP's decoupling, and the start from uic. The whole runs at the four corners with it are those of the CI run in
+docs/ci-budget.md.
