@@ -25,10 +25,23 @@ def test_last_elapsed_line_counts(tmp_path):
     assert ct.collect(str(tmp_path)) == [("a", 7.5)]
 
 
-def test_unfinished_run_fails(tmp_path):
+def test_file_times_where_no_elapsed_line(tmp_path):
+    import os
+    log(tmp_path / "b/run.log.cmd", "ngspice -b run.sp\n")
+    log(tmp_path / "b/run.log", "print error_pct\n")
+    os.utime(tmp_path / "b/run.log.cmd", (1000.0, 1000.0))
+    os.utime(tmp_path / "b/run.log", (1090.0, 1090.0))
+    assert ct.collect(str(tmp_path)) == [("b", 90.0)]
+    # the two in the other order: no time
+    os.utime(tmp_path / "b/run.log", (900.0, 900.0))
+    with pytest.raises(ct.TableError, match="before its run.log.cmd"):
+        ct.collect(str(tmp_path))
+
+
+def test_run_with_no_time_fails(tmp_path):
     log(tmp_path / "a/run.log", "Total elapsed time (seconds) = 5\n")
     log(tmp_path / "b/run.log", "doAnalyses: TRAN: Timestep too small\n")
-    with pytest.raises(ct.TableError, match="did not finish"):
+    with pytest.raises(ct.TableError, match="time is unknown"):
         ct.collect(str(tmp_path))
     assert ct.main([str(tmp_path)]) == 1
 

@@ -2,10 +2,12 @@
 such as build/signoff/baciq) prints one Markdown row a run (bench, corner or sample, fault) with its minutes, and the
 sum.
 
-Each run of signoff is one ngspice process on one thread, whose log (run.log in the run's folder) ends with
-"Total elapsed time (seconds) = X": on one thread that is the run's CPU time, as long as the machine has a core for
-every run that signoff starts side by side (it starts one a core). A run.log without that line (a run that crashed
-or timed out) fails the table: its time is unknown.
+Each run of signoff is one ngspice process on one thread, started side by side one a core, so its wall time is its
+CPU time. The time of a run is read from its log (run.log in the run's folder) where ngspice printed "Total elapsed
+time (seconds) = X" (decks that ask for `rusage`); otherwise from the folder's file times: signoff writes
+run.log.cmd as it starts the run and run.log until the run (and its post-processing) ends, so the time between their
+last writes is the run's wall time. A run folder with neither (no run.log.cmd beside a run.log without that line)
+fails the table: its time is unknown.
 """
 import os
 import re
@@ -20,12 +22,18 @@ class TableError(Exception):
 
 def run_seconds(path):
     """Seconds of the one ngspice run logged in path: the last 'Total elapsed time' line (a deck that runs several
-    analyses in one process prints it once, at its end)."""
+    analyses in one process prints it once, at its end), else the time from run.log.cmd's last write to run.log's."""
     with open(path, errors="replace") as f:
         found = ELAPSED.findall(f.read())
-    if not found:
-        raise TableError(f"{path}: no 'Total elapsed time' line (the run did not finish)")
-    return float(found[-1])
+    if found:
+        return float(found[-1])
+    cmd = os.path.join(os.path.dirname(path), "run.log.cmd")
+    if not os.path.exists(cmd):
+        raise TableError(f"{path}: no 'Total elapsed time' line and no run.log.cmd beside it: the time is unknown")
+    seconds = os.path.getmtime(path) - os.path.getmtime(cmd)
+    if seconds < 0:
+        raise TableError(f"{path}: written before its run.log.cmd: the time is unknown")
+    return seconds
 
 
 def collect(folder):
