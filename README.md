@@ -19,33 +19,42 @@ IBIAS -> BIAS (wide-swing cascoded mirrors) -> four OTAs;   VREFP VREFN VCMI VCM
 
 ## Results
 
-Figures of the schematic (transistor runs, `signoff sim`, one thread) and of the reference loop (Python). Nothing
-here is from an extracted layout: the first stage is not drawn yet. signoff/pending lists every row not met or not
-built; docs/datasheet.md has the full table and the spectrum.
+Figures of the schematic (transistor runs, one ngspice thread each) and of the reference loop (Python). Nothing here
+is from an extracted layout: the first stage is not drawn yet. "The CI run" is a run of .ci/run on a clean clone of
+commit @@COMMIT@@ beside the shared folder, with an empty HOME, on 2026-12-20 (`signoff run signoff/baciq.toml`,
+every bench at tt, ss_cold, ss_hot and ff_hot, 8 mismatch samples where a row asks, and the planted fault);
+docs/ci-budget.md lists its runs and their CPU time. signoff/pending lists every row not met or not built;
+docs/datasheet.md has the full table.
 
 | figure | limit | value | run, corner, source |
 |---|---|---|---|
-| transistor modulator SNDR, -6 dBFS tone at 4.125 MHz (function_tt) | >= 40 dB | 48.98 dB | modulator, tt, schematic (signoff sim of benches/modulator.sp at tt, 2026-12-20, post-processed by python3 -m baciq.post_modulator) |
-| transistor modulator tone | (-6 dBFS applied) | -8.18 dBFS (the signal gain a1/b1 = 0.775 is -2.2 dB) | same run |
-| supply power, VDD only (power) | <= 4.5 mW | not measured: the deck's supply current reads wrong (-3.09 mW printed, which signoff judged as met; the row stays open in signoff/pending); about 2.9 mW summed from block runs (OTAs, clock generator, comparators; sequencer and bias not counted) | same run; block runs ota_stb, clkgen, cmp at tt (signoff sim, 2026-12-20); pending |
-| modulator run time, one thread | (plan: 15-45 min a corner) | 57.5 min, with seven other runs on eight cores; 87 min for the same run in the CI run (.ci/run on a clean clone, signoff run, 2026-12-20), on a slower machine | same run, timed; the CI run |
-| modulator SNDR at the other corners (function) | >= 40 dB | not measured: ngspice stopped on 'timestep too small' at ss_cold after 4.20 us, ss_hot after 8.39 us, ff_hot after 15.89 us of 18.07 us | modulator, schematic (the CI run (.ci/run on a clean clone, signoff run, 2026-12-20)); pending |
-| OTA phase margin, DM, both phases (ota_pm) | >= 55 deg | 64.3 deg at tt; 62.2 deg at ff_hot, the worst of four corners | ota_stb, schematic (signoff sim at tt, 2026-12-20, and the CI run) |
-| OTA phase margin, CM (ota_cm_pm) | >= 55 deg | 98.6 deg at tt; 95.4 deg at ss_cold, the worst | same runs |
-| first-stage settling, sigma = -1 step (settling) | <= 0.1% extracted | 0.0045% at tt; 0.035% at ss_hot, the worst of four corners | settle, schematic (signoff sim, 2026-12-20); not extracted |
-| select gap (project's row) | >= 1 ns | 2.01 ns at tt; 1.52 ns at ff_hot, the worst | clkgen, schematic (signoff sim at tt, 2026-12-20, and the CI run) |
-| comparator decision at 1 mV (project's row) | <= 2 ns | 0.48 ns at tt; 0.90 ns at ss_cold, the worst | cmp, schematic (signoff sim at tt, 2026-12-20, and the CI run) |
-| first stage's cubic error, -3f product of a -6 dBFS complex tone | (none; for the model) | -125 dBc at tt (at the simulator's accuracy); -90 dBc at ss_cold, the worst of four corners | cubic, schematic (signoff sim, 2026-12-20) |
+| transistor modulator SNDR, -6 dBFS tone at 4.125 MHz (function_tt) | >= 40 dB | @@SNDR@@ dB | modulator, tt, schematic, the CI run (post-processed by python3 -m baciq.post_modulator) |
+| transistor modulator tone | (-6 dBFS applied) | @@TONE@@ dBFS (the signal gain a1/b1 = 0.775 is -2.2 dB) | same run |
+| supply power, VDD through the pad's 0.5 Ohm (power) | <= 4.5 mW | @@POWER@@ mW | same run |
+| modulator SNDR at the other corners (function) | >= 40 dB | not measured: the runs stop on ngspice 'timestep too small' at ss_cold after 1.481 us, ss_hot after 1.888 us, ff_hot after 2.135 us of 18.07 us | modulator, schematic, the CI run; pending (docs/notes/modulator-timestep-too-small.md) |
+| modulator run time at tt, one thread | <= 20 CPU-minutes (plan) | @@MODMIN@@ min | the CI run (docs/ci-budget.md) |
+| OTA phase margin, DM, both phases (ota_pm) | >= 55 deg | 63.6 deg at tt; 62.2 deg at ff_hot, the worst of four corners (OTA1 in Phi1); 56.3 deg at the worst crossed corner (ss, 1.08 V, 85 C, bcs passives) | ota_stb, schematic, the CI run; make crossed (docs/notes/crossed-corners.md, before the OTAs' triode Miller zero) |
+| OTA phase margin, CM (ota_cm_pm) | >= 55 deg | 99.6 deg at tt; 96.3 deg at ss_cold, the worst | ota_stb, the CI run |
+| first-stage settling, sigma = -1 step (settling) | <= 0.1% extracted | 0.014% at tt; 0.035% at ff_hot, the worst of four corners | settle, schematic, the CI run; not extracted |
+| select gap (project's row) | >= 1 ns | 1.64 ns at tt; 1.36 ns at ff_hot, the worst | clkgen, schematic, the CI run |
+| comparator decision at 1 mV (project's row) | <= 2 ns | 1.01 ns at tt; 1.62 ns at ss_hot, the worst | cmp, schematic, the CI run |
+| comparator offset, worst of 8 mismatch samples (project's row) | <= 10 mV | 5.97 mV at ff_hot; 4.2 mV at tt | cmpos, schematic, the CI run (8 samples a corner) |
+| trim steps to spare, worst of 8 samples (project's row) | >= 1 | 7 (code 8 best in every sample; pre-trim I/Q error -0.055 to +0.113%) | iqcap, schematic, the CI run |
+| first stage's cubic error, -3f product of a -6 dBFS complex tone | (none; for the model) | -125 dBc at tt (at the simulator's accuracy); -90 dBc at ss_cold, the worst of four corners | cubic, schematic (signoff sim, 2026-12-20, before this session's block changes; now `make cubic`) |
 | SNDR at -6 dBFS, worst record (model_sndr) | >= 56 dB, model | 52.05 dB | reference loop, coefficient search (Python); the model is not built |
+| comparator offset budget | | 10 mV (10 mV costs 0.6 dB of the worst record, 15 mV 1.6 dB) | python3 -m baciq.offset_budget (the swapped loop with offsets added, 12 records) |
 
-The spectrum of that run (the tone at +4.125 MHz, the noise shaped to a notch at +4 MHz; drawn by
+The spectrum of the CI run's tt modulator (the tone at +4.125 MHz, the noise shaped to a notch at +4 MHz; drawn by
 python3 -m baciq.post_modulator):
 
 ![Spectrum of the transistor modulator at tt](docs/modulator_spectrum_tt.png)
 
-The deck needs its supply through a resistance at ngspice's floor to run all 288 cycles; with other settings ngspice
-stopped part-way on 'timestep too small', which is not solved yet (docs/notes/modulator-timestep-too-small.md). The
-same setting makes the supply current that ngspice reports wrong, so the power row is open.
+The slow and fast corners of the whole modulator still stop part-way on 'timestep too small'. The stops that were
+traced came while a comparator regenerated slowly from a small input and ngspice's truncation-error control, whose
+charge tolerance was above the charge of the comparators' fF nodes, let the step grow past the regeneration; the deck
+now sets chgtol to 1e-15 C, which moved the stops later but did not remove them all
+(docs/notes/modulator-timestep-too-small.md). The crossed corners (slow at high supply, fast at low supply, passives
+against transistors) were run once for every block's short bench: no block failed (docs/notes/crossed-corners.md).
 
 ## Two commands
 
@@ -53,9 +62,11 @@ same setting makes the supply current that ngspice reports wrong, so the power r
     make test         # the Python tests, then the whole sign-off: signoff run signoff/baciq.toml
 
 `make modulator` builds the netlists and runs `signoff sim signoff/baciq.toml modulator --corner tt`. It prints
-sndr_db, tone_dbfs and power_mw (VDD only), with the reference currents and the bias pin's power beside them, and
-leaves the spectrum as spectrum.png and spectrum.txt in build/modulator_tt/spec/modulator/tt. One run took
-57.5 minutes on one thread at tt (87 minutes in the CI run, on a slower machine).
+sndr_db, tone_dbfs and power_mw (VDD through the pad's 0.5 Ohm), with the reference currents and the bias pin's power
+beside them, and leaves the spectrum as spectrum.png and spectrum.txt in build/modulator_tt/spec/modulator/tt. One
+run took @@MODMIN@@ minutes on one thread at tt in the CI run. Other make targets: `make cubic` (the first stage's
+cubic error at four corners), `make crossed` (every block's short bench at the crossed corners),
+`make modulator-reltol` (the modulator at tt with reltol 1e-4, the check of the deck's tolerance: not run yet).
 
 `make test` is what CI calls (.ci/run). It needs `signoff`, the project's tested sign-off command, which is
 installed on the machine (`signoff help`). Only a last line of SIGNOFF PASS is signed off. Until every row is met,
@@ -97,19 +108,20 @@ sustained 0 dBFS tone without overload.
 
 | block | file | what it is |
 |---|---|---|
-| OTA1, OTA2 | xschem/baciq_ota1.sch, baciq_ota2.sch | fully differential two-stage Miller OTAs: NMOS input pair folded into PMOS cascodes, PMOS common-source second stage, switched-capacitor CMFB on the output and on the first stage |
-| CMP | xschem/baciq_cmp.sch | StrongARM latch with PMOS inputs and an SR latch |
+| OTA1, OTA2 | xschem/baciq_ota1.sch, baciq_ota2.sch | fully differential two-stage Miller OTAs: NMOS input pair folded into PMOS cascodes, PMOS common-source second stage with a Miller capacitor and a triode-NMOS zero, switched-capacitor CMFB on the output and on the first stage |
+| CMP | xschem/baciq_cmp.sch | StrongARM latch with PMOS inputs (16u/0.26u), a weak clocked tail with a strong one that joins on regeneration (offset within 10 mV over mismatch), and an SR latch |
 | SW | xschem/baciq_tg.sch | the unit transmission gate (NMOS 1u, PMOS 2u, L 0.13u); instances scale it with m |
 | BIAS | xschem/baciq_bias.sch | wide-swing cascoded mirrors from the 10 uA bench current |
-| CLKGEN | xschem/baciq_clkgen.sch (and baciq_g_*) | non-overlapping phases, the retiming latches of every select, the exchange and sign decoding, drivers |
+| CLKGEN | xschem/baciq_clkgen.sch (and baciq_g_half, baciq_g_latch, baciq_g_latchb) | non-overlapping phases from gate delays (318 transistors, no resistor or capacitor), the retiming latches of every select, the exchange and sign decoding, one complex gate and an inverter a switch pair |
 | TRIM | xschem/baciq_trim.sch | binary array of 2.13 fF cap_cmim units on the Q input capacitors (code 0-15: -3.39% to +2.97% of C_inI, bench iqcap at tt) |
 | stage | spice/baciq_stage.spice | the switched-capacitor network around one OTA: the C_out/C_CP exchange and the one-bit DAC |
 | FE | spice/baciq_fe.spice | input capacitors fixed to I and Q, the input multiplexer, stage 1 of both halves |
 | BE | spice/baciq_be.spice | stage 2 of both halves and the comparators |
-| MOD | spice/baciq_mod.spice | the whole modulator with the ports of the architecture's section 3 (plus RSTN) |
-| SEQ | rtl/baciq_seq.sv | the swap and chop sequencer, its TEST decode and the de-swap; `make seq` synthesises it with Yosys to the kit's cells (flow/synth.tcl) and writes the cell netlist as SPICE (flow/netlist_spice.py), which the modulator deck runs |
+| MOD | spice/baciq_mod.spice | the whole modulator with the ports of the architecture's section 3 (plus RSTN), and its 500 pF MOS supply decoupling |
+| SEQ | rtl/baciq_seq.sv | the swap and chop sequencer (four flip-flops), its TEST decode and the de-swap; `make seq` synthesises it with Yosys to the kit's cells (flow/synth.tcl) and writes the cell netlist as SPICE (flow/netlist_spice.py), which the modulator deck runs |
 
-Benches (benches/, plain ngspice decks run by `signoff sim`): modulator, settle, ota_stb, clkgen, cmp; cubic (`make cubic`). Design
+Benches (benches/, plain ngspice decks run by `signoff sim`): modulator, settle, ota_stb, clkgen, cmp, and the
+mismatch block runs iqcap, capmm, cmpos, otaos (8 fixed seeds a corner); cubic (`make cubic`). Design
 failures met on the way, with cause and fix, are in docs/notes/; the review table is docs/review.md; the datasheet
 is docs/datasheet.md.
 
@@ -117,4 +129,4 @@ is docs/datasheet.md.
 
 The real-number SystemVerilog model and its block runs (model_sndr, model_image and the stretch rows), the
 sequencer's self-checking bench and reset test, the sequencer's OpenROAD flow, the drawn and extracted first stage,
-and the closing of the slow and fast corners. Each stands in signoff/pending with its reason.
+and the whole modulator at the slow and fast corners. Each stands in signoff/pending with its reason.

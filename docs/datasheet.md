@@ -29,31 +29,38 @@ reference loop (Python). Nothing here is from an extracted layout yet: the first
 
 ## Characteristics
 
-Conditions: 1.2 V, 27 C, tt models unless named; -6 dBFS complex tone at +4.125 MHz from 200 Ohm a side.
+Conditions: 1.2 V, 27 C, tt models unless named; -6 dBFS complex tone at +4.125 MHz from 200 Ohm a side; VDD through
+the pad's 0.5 Ohm. "The CI run" is the clean-clone run of .ci/run on commit @@COMMIT@@, 2026-12-20 (docs/ci-budget.md);
+every figure is of the schematic unless named.
 
 | figure | limit | value | source |
 |---|---|---|---|
-| in-band SNDR, 288 cycles, last 256 analysed | >= 40 dB (every corner) | 48.98 dB at tt; ss_cold, ss_hot and ff_hot stopped on ngspice 'timestep too small' after 4.20, 8.39 and 15.89 us (the CI run, 2026-12-20) | transistor modulator, schematic: signoff sim of benches/modulator.sp at tt, 2026-12-20, 57.5 min; post-processed by python3 -m baciq.post_modulator |
-| tone | -6 dBFS applied | -8.18 dBFS (signal gain a1/b1 = 0.775, -2.2 dB) | same run |
-| supply power (VDD only) | <= 4.5 mW | not measured by the modulator run (its supply current reads wrong through the 1e-12 Ohm that the whole run needs; signoff judged the printed -3.09 mW as met, and the row stays open); 2.88 mW summed from block runs: OTA1 2 x 825 uA, OTA2 2 x 321 uA, clock generator with its loads 106 uA, comparators 2 x 2 uA; sequencer and bias not counted | ota_stb, clkgen, cmp at tt (signoff sim, 2026-12-20), schematic |
+| in-band SNDR, 288 cycles, last 256 analysed | >= 40 dB (every corner) | @@SNDR@@ dB at tt; ss_cold, ss_hot and ff_hot stopped on ngspice 'timestep too small' after 1.481, 1.888 and 2.135 us of 18.07 us | transistor modulator, the CI run; post-processed by python3 -m baciq.post_modulator |
+| tone | -6 dBFS applied | @@TONE@@ dBFS (signal gain a1/b1 = 0.775, -2.2 dB) | same run |
+| supply power (VDD) | <= 4.5 mW | @@POWER@@ mW | same run, from the supply source's current over the analysed samples |
 | SNDR at -6 dBFS, worst record | >= 56 dB (model) | 52.05 dB | reference loop (Python coefficient search), not the model; the model is not built |
 | maximum stable amplitude | | 0.0 dBFS | reference loop, coefficient search |
-| OTA phase margin, both phases, DM | >= 55 deg | 64.3-78.0 deg at tt; 62.2-79.4 deg over the four corners | ota_stb, schematic: signoff sim at tt and the CI run (.ci/run on a clean clone, signoff run, 2026-12-20) |
-| OTA phase margin, CM | >= 55 deg | 98.6-100.8 deg at tt; 95.4-101.3 deg over the four corners | same runs |
-| OTA1, OTA2 unity-gain frequency in Phi2 | | 271 MHz, 201 MHz | same run |
-| OTA1, OTA2 supply current (each) | | 825 uA, 321 uA | same run |
-| first-stage settling, sigma = -1 step, 25 ns after Phi2 starts | <= 0.1% (extracted) | 0.0041% and 0.0045% (the two signs) at tt; 0.026% ss_cold, 0.035% ss_hot, 0.019% ff_hot | settle, schematic (signoff sim, 2026-12-20); not extracted |
-| comparator decision at 1 mV | <= 2 ns (project's row) | 0.48 ns at tt; 0.33-0.90 ns over the four corners (the CI run) | cmp, schematic, tt (signoff sim, 2026-12-20) |
-| comparator offset | | -0.02 mV (nominal, no mismatch) | same run |
-| first stage's cubic error: the -3f product of a -6 dBFS complex tone, input switches included (DC, four points) | | -125 dBc at tt, at the simulator's accuracy; -90 dBc ss_cold, -102 dBc ss_hot, -135 dBc ff_hot | cubic, schematic (signoff sim, 2026-12-20) |
-| first stage's input gain into x (a1) | 0.18 | 0.175 | same run |
-| select gap (retimed selects to the phases they gate) | >= 1 ns (project's row) | 2.01 ns at tt; 1.52-3.05 ns over the four corners (the CI run) | clkgen, schematic, tt (signoff sim, 2026-12-20) and the CI run |
+| OTA phase margin, both phases, DM (OTA1 Phi1, OTA1 Phi2, OTA2 Phi1, OTA2 Phi2) | >= 55 deg | 63.6, 72.4, 71.2, 78.7 deg at tt; 62.2 deg at ff_hot, the worst of four corners | ota_stb with the networks as built, the CI run |
+| OTA phase margin, CM | >= 55 deg | 99.6-102.3 deg at tt; 96.3 deg at ss_cold, the worst | same run |
+| OTA1, OTA2 supply current (each) | | 825 uA, 321 uA at tt | same run |
+| first-stage settling, sigma = -1 step, 25 ns after Phi2 starts | <= 0.1% (extracted) | 0.014% and 0.005% (the two signs) at tt; 0.019% ss_cold, 0.028% ss_hot, 0.035% ff_hot | settle (one run, 24 warm-up periods), the CI run; not extracted |
+| comparator decision at 1 mV | <= 2 ns (project's row) | 1.01 ns at tt; 1.60 ns ss_cold, 1.62 ns ss_hot | cmp, the CI run |
+| comparator offset, 8 mismatch samples a corner | <= 10 mV (project's row) | worst 4.16 mV at tt, 3.91 ss_cold, 3.91 ss_hot, 5.97 mV ff_hot (sigma 3.0, 2.4, 2.7, 3.9 mV) | cmpos, signoff sim with 8 samples, 2026-12-20 (docs/notes/cmp-offset-mismatch.md), and the CI run |
+| OTA1 input offset, 8 mismatch samples | (for the model) | -3.6 to +6.8 mV | otaos, signoff sim with 8 samples a corner, 2026-12-20 |
+| I/Q input capacitor error before trim, 8 samples | (printed) | -0.055 to +0.113%; the best code is 8 in every sample, 7 steps to spare | iqcap, same runs |
+| trim span and step | | code 0 -3.39%, code 15 +2.97% of C_inI; 0.424% a step at code 8 | iqcap, tt, nominal |
+| capacitor pair mismatch, 8 samples (exchange, DAC, stage-2 sampling) | (for the model) | stage-1 exchange -0.052 to +0.066%; DAC1 -0.079 to +0.190%; stage-2 exchange -0.153 to +0.064%; DAC2 -0.247 to +0.478%; C_a2 -0.140 to +0.157% | capmm, same runs |
+| first stage's cubic error: the -3f product of a -6 dBFS complex tone (DC, four points) | | -125 dBc at tt, at the simulator's accuracy; -90 dBc ss_cold | cubic, signoff sim, 2026-12-20, before this session's OTA change (`make cubic`) |
+| select gap (retimed selects to the phases they gate) | >= 1 ns (project's row) | 1.64 ns at tt; 1.36 ns ff_hot, the worst | clkgen, the CI run |
+| phase non-overlap | >= 1 ns (plan) | 1.26 ns at tt; 1.12 ns ff_hot; 0.97 ns at the crossed corner ss, 1.32 V, -40 C | clkgen, the CI run; make crossed (docs/notes/crossed-corners.md) |
+| clock generator current with its switch loads | | 126 uA at tt; 153 uA ff_hot | clkgen, the CI run |
 
 ## Curves
 
 ![Spectrum of the transistor modulator at tt](modulator_spectrum_tt.png)
 
-The spectrum of OUTI + j OUTQ of the transistor modulator at tt (256 samples, periodic Hann window; signoff sim of benches/modulator.sp at tt, 2026-12-20, 57.5 min; post-processed by python3 -m baciq.post_modulator),
+The spectrum of OUTI + j OUTQ of the transistor modulator at tt (256 samples, periodic Hann window; the CI run's
+modulator at tt; post-processed by python3 -m baciq.post_modulator),
 drawn by `python3 -m baciq.post_modulator` from the run's streams and copied here: the tone at +4.125 MHz (bin 66),
 noise shaped to a notch at +4 MHz, the band 3.75-4.25 MHz marked.
 
@@ -64,6 +71,6 @@ C_out = C_CP 2.78 pF, C_D1 0.323 pF, C_out2 0.5 pF, C_a2 0.352 pF, C_D2 82 fF.
 
 ## Not yet characterised
 
-The slow and fast corners of the modulator, the real-number model and everything it measures (SNDR at the model's
+The whole modulator at the slow and fast corners, the real-number model and everything it measures (SNDR at the model's
 worst corner, image rejection before and after trim), the drawn and extracted first stage, the sequencer's logic
 bench, reset test and flow. signoff/pending lists each with its reason.

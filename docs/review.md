@@ -24,6 +24,27 @@ also stands in signoff/pending where it concerns a row of the specification.
 | DR13 bias-headroom | xschem/baciq_bias.sch: wide-swing cascoded mirrors fed forward from IBIAS (no self-biased loop); each output 9.87-10.12 uA into an OTA's IBN at the four corners (hand run of the schematic). | met (hand run, schematic) |
 | DR14 cmfb-start | benches/modulator.sp starts from uic (no DC operating point) with the OTAs' outputs, summing nodes and CMFB control nodes at their targets and every floating capacitor plate at its level, and analyses only after 32 cycles; benches/settle.sp starts from uic and runs 24 warm-up periods, printing how far the CMFB still moves (cmfb_drift_mv). | met at tt (the modulator converts from the first analysed sample); settle's CMFB moves 0.11-0.28 mV in its last warm-up period at the four corners (signoff sim settle, 2026-12-20) |
 
+## Review of the first transistor circuit, and of the plan for the remaining work
+
+Findings R1-R13 of the design review. Figures name their run; all are of the schematic unless named; the CI run is
+the clean-clone run of .ci/run listed in docs/ci-budget.md.
+
+| finding | answered by | state |
+|---|---|---|
+| R1 timestep-stops | Short decks that reach a stop, one kind of device swapped at a time (docs/notes/modulator-timestep-too-small.md): no device kind removes the stops; the last accepted step before one spanned a comparator's slow regeneration from a near-zero input, which the truncation-error control did not see, since ngspice's chgtol (1e-14 C) exceeds the charge of any fF node. The deck sets chgtol = 1e-15 C with its reason; made on the way: the clock generator without poly resistors, the OTAs' Miller zero as a triode NMOS (the one stop that the rppd resistors were shown to cause), the start from uic. Rows function and function_tt. | @@R1 |
+| R2 run-time | The clock generator at 318 transistors (804 before; no rppd, no cap_cmim; docs/notes/clkgen-gate-delays.md), the sequencer at four flip-flops (198 transistors, 292 before), the modulator at about 1,220 PSP transistors (1,780 before); reltol 2e-3 (29% fewer iterations than 1e-3) and chgtol 1e-15 (26% more than the default); docs/notes/modulator-run-time.md. | @@R2 |
+| R3 supply-reading | VDD through the pad's 0.5 Ohm (benches/modulator.sp) with 500 pF of MOS decoupling owned by the IP (spice/baciq_mod.spice); power_mw is that source's current over the analysed samples. | @@R3 |
+| R4 power-tool-row | The power row is judged as any other: the 'tool:' row is gone from signoff/pending, since the figure is now the supply's own and positive. | @@R4 |
+| R5 solver-tolerance | `make modulator-reltol` runs the deck at tt with reltol 1e-4 in place of its 2e-3 (build/modulator_reltol). | pending: not run yet (about three times the deck's CPU time, several hours on one thread); the deck's tolerance stands unchecked against it |
+| R6 no-mismatch | Benches iqcap, capmm, cmpos, otaos with the kit's mismatch libraries, 8 fixed seeds at each corner, every unit its own instance (docs/notes/mismatch-draws.md); rows trim_cover (at least one trim step to spare) and cmp_offset (within 10 mV: python3 -m baciq.offset_budget, the swapped loop with comparator offsets added: +-10 mV keeps the worst record within 1 dB, 15 mV costs 1.6 dB), stretch rows printing the capacitor pairs' and OTA1's figures for the model. | @@R6 |
+| R7 drawn-block-sign-off | The first stage is not drawn; signoff/baciq_fe.limits.toml is copied from the lock. | pending (fe-layout in signoff/pending): no layout script, no analog configuration, no extracted settle or modulator run yet |
+| R8 model-sndr-limit | The coefficient search is the first recorded attempt (52.05 dB, reference loop). | pending: the model is not built |
+| R9 model-fault-target | | pending: the model and its fault are not built |
+| R10 cpu-budget | docs/ci-budget.md lists every run of the CI run's `signoff run` with its CPU-minutes (python3 -m baciq.cpu_table); the cubic bench left the configuration for `make cubic`; settle is one run at a 250 ps maximum step (R11), ota_stb six sweeps (docs/notes/ota-stb-run-time.md), clkgen four samples at a 1 ns maximum step. | @@R10 |
+| R11 settle-cost | benches/settle.sp: one transient with each step's Phi2 stretched, an explicit 250 ps maximum step (docs/notes/settle-one-run.md). | met: about 1 CPU-minute a corner (signoff sim settle, 2026-12-20; the CI run's figures in docs/ci-budget.md), against 3 |
+| R12 trim-search | | pending: the model's trim search is not built; the iqcap bench prints the best code of every mismatch sample from the signed error |
+| R13 image-blind-to-layout | | pending: the first stage is not drawn; the iqcap bench measures each input path through its real switches and trim array on the schematic |
+
 ## Second review of the plan
 
 Two cases found by reading the plan and the specification; each was checked with the shortest run that shows it.

@@ -123,6 +123,15 @@ The same 60 ns deck with chgtol = 1e-15 C ran through (and with 1e-16); two cycl
 26.2 s at the default and 38.4 s at the former reltol 1e-3 (ngspice by hand on signoff's run folders, 2026-12-20,
 the machine shared).
 
+The same deck with chgtol 1e-15 in a whole run (a clean-clone CI run, 2026-12-20) stops later: ss_cold after
+1.481 us, ss_hot after 1.888 us, ff_hot after 2.135 us; tt runs on. The ss_cold stop, run again from its run folder
+with every node saved after 1.47 us: the last accepted step, 1480.666 to 1480.932 ns (0.27 ns, 2.2 ns after CLK
+fell), carried the clock generator's P1 driver input (rs3) from 1.10 to 0.10 V and P1B from 0.00 to 0.81 V, i.e. the
+whole end of Phi1 in one step, the squaring chain after the long-channel delay (rr, rs1, rs2) having moved by a few
+tenths of a volt in the step before. Again an edge that grows faster than the step control foresaw, here in the
+clock generator's delay chain; why Newton then fails at every smaller step from the last accepted point, where the
+capacitors hold every node, is not understood (a solution that was not converged, or a node without capacitance).
+
 ## Fix
 
 The deck sets chgtol = 1e-15 C (benches/modulator.sp, with the reason beside it). Made on the way, each for its own
