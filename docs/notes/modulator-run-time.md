@@ -22,3 +22,29 @@ unfinished to free its core; the cross-check is still open. The whole run at tt 
 runs on the machine's eight cores, and 87 minutes, just inside the bench's 90, in the CI run of the same deck when
 the machine ran about 1.5 times slower (an identical ss_cold run took 1.45 times its earlier CPU time); the bench's
 minutes are now 150.
+
+## Second cut (design review R2), 2026-12-20
+
+Seen: a clean-clone CI run of the first cut took 128.7 minutes on eight cores and 429 CPU-minutes, the tt modulator
+alone 125; CI's bound is 120 minutes and a later machine may have two cores.
+
+What was changed, each measured on short decks at tt (ngspice by hand on signoff's run folders or signoff sim, one
+thread, schematic; the machine shared with other runs, so seconds compare only within one line):
+- The clock generator: 804 transistors, 7 rppd and 7 cap_cmim down to 318 transistors and none
+  (docs/notes/clkgen-gate-delays.md). The sequencer: seven flip-flops to four (SIGA, SIGB and SHORT decoded),
+  292 transistors to 198. The modulator: 1,780 PSP transistors to about 1,220 (the comparator's two-step tail adds
+  4 a comparator, the OTAs' triode Miller zero replaces the rppd, and the decoupling is one more). Eight cycles at tt
+  with the same deck on the loaded machine: 27 s a cycle before, 19.5 s after; the time points a cycle did not fall
+  (160 before, 178 after, with the bond wire's inductance then in the deck, which rang after every edge and has
+  since been taken out): the edges still need their points, now set by the comparators and the phase sequence.
+- reltol 2e-3 in place of 1e-3: two cycles at tt, 1,575 against 2,219 Newton iterations (26.2 s against 38.4 s).
+- chgtol 1e-15 C in place of 1e-14, for the stops (docs/notes/modulator-timestep-too-small.md): the same two
+  cycles 1,937 iterations, 33.1 s.
+- Not taken: trtol 20 (fewer points, as many iterations), bypass (no effect on these devices), abstol 1e-9 (no
+  gain), Sparse in place of KLU (2.7 times the transient's CPU time, 37 s of factorisation where KLU takes 1.8).
+
+The whole run at tt in the CI run: @@MODMIN@@ CPU-minutes (docs/ci-budget.md), against the plan's 20 a corner.
+What still costs: device evaluation (about 90% of the time; each PSP evaluation about 8 us), about 1,000 Newton
+iterations a cycle, most of them in the 4 ns after each clock edge, where the comparators regenerate and the phase
+sequence steps; the switches (half of the analog transistors, kept as transmission gates as the specification asks)
+and the trim arrays' static switches are evaluated at every iteration like the rest.
