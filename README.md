@@ -21,18 +21,18 @@ IBIAS -> BIAS (wide-swing cascoded mirrors) -> four OTAs;   VREFP VREFN VCMI VCM
 
 Figures of the schematic (transistor runs, one ngspice thread each) and of the reference loop (Python). Nothing here
 is from an extracted layout: the first stage is not drawn yet. "The CI run" is a run of .ci/run on a clean clone of
-commit @@COMMIT@@ beside the shared folder, with an empty HOME, on 2026-12-20 (`signoff run signoff/baciq.toml`,
+commit 0a3d739 beside the shared folder, with an empty HOME, on 2026-12-20 (`signoff run signoff/baciq.toml`,
 every bench at tt, ss_cold, ss_hot and ff_hot, 8 mismatch samples where a row asks, and the planted fault);
 docs/ci-budget.md lists its runs and their CPU time. signoff/pending lists every row not met or not built;
 docs/datasheet.md has the full table.
 
 | figure | limit | value | run, corner, source |
 |---|---|---|---|
-| transistor modulator SNDR, -6 dBFS tone at 4.125 MHz (function_tt) | >= 40 dB | @@SNDR@@ dB | modulator, tt, schematic, the CI run (post-processed by python3 -m baciq.post_modulator) |
-| transistor modulator tone | (-6 dBFS applied) | @@TONE@@ dBFS (the signal gain a1/b1 = 0.775 is -2.2 dB) | same run |
-| supply power, VDD through the pad's 0.5 Ohm (power) | <= 4.5 mW | @@POWER@@ mW | same run |
+| transistor modulator SNDR, -6 dBFS tone at 4.125 MHz (function_tt) | >= 40 dB | not measured: the run stops on 'timestep too small' after 3.135 us of 18.07 us; 48.98 dB in the first cut's run, which finished only with VDD through ngspice's 1e-12 Ohm floor (earlier landing, signoff sim at tt, 2026-12-20) | modulator, tt, schematic, the CI run; pending |
+| transistor modulator tone | (-6 dBFS applied) | not measured (the same stop); -8.18 dBFS in the first cut's run | same runs |
+| supply power, VDD through the pad's 0.5 Ohm (power) | <= 4.5 mW | not measured (the tt run stops before the analysed samples); about 2.9 mW summed from block runs at tt (OTAs, clock generator with its loads, comparators) | the CI run; pending |
 | modulator SNDR at the other corners (function) | >= 40 dB | not measured: the runs stop on ngspice 'timestep too small' at ss_cold after 1.481 us, ss_hot after 1.888 us, ff_hot after 2.135 us of 18.07 us | modulator, schematic, the CI run; pending (docs/notes/modulator-timestep-too-small.md) |
-| modulator run time at tt, one thread | <= 20 CPU-minutes (plan) | @@MODMIN@@ min | the CI run (docs/ci-budget.md) |
+| modulator run time, one thread | <= 20 CPU-minutes a corner (plan) | 15.4-19.4 s a cycle at the four corners before their stops (tt: 805 s for its first 50 cycles), about 75-95 minutes for 289 cycles | the CI run (docs/ci-budget.md) |
 | OTA phase margin, DM, both phases (ota_pm) | >= 55 deg | 63.6 deg at tt; 62.2 deg at ff_hot, the worst of four corners (OTA1 in Phi1); 56.3 deg at the worst crossed corner (ss, 1.08 V, 85 C, bcs passives) | ota_stb, schematic, the CI run; make crossed (docs/notes/crossed-corners.md, before the OTAs' triode Miller zero) |
 | OTA phase margin, CM (ota_cm_pm) | >= 55 deg | 99.6 deg at tt; 96.3 deg at ss_cold, the worst | ota_stb, the CI run |
 | first-stage settling, sigma = -1 step (settling) | <= 0.1% extracted | 0.014% at tt; 0.035% at ff_hot, the worst of four corners | settle, schematic, the CI run; not extracted |
@@ -44,12 +44,14 @@ docs/datasheet.md has the full table.
 | SNDR at -6 dBFS, worst record (model_sndr) | >= 56 dB, model | 52.05 dB | reference loop, coefficient search (Python); the model is not built |
 | comparator offset budget | | 10 mV (10 mV costs 0.6 dB of the worst record, 15 mV 1.6 dB) | python3 -m baciq.offset_budget (the swapped loop with offsets added, 12 records) |
 
-The spectrum of the CI run's tt modulator (the tone at +4.125 MHz, the noise shaped to a notch at +4 MHz; drawn by
-python3 -m baciq.post_modulator):
+The spectrum of the first cut's tt run (48.98 dB; VDD through ngspice's 1e-12 Ohm floor, the only setting with which
+that circuit's whole run finished; earlier landing, 2026-12-20; drawn by python3 -m baciq.post_modulator): the tone at
++4.125 MHz, the noise shaped to a notch at +4 MHz. No whole run of the present circuit has finished yet.
 
 ![Spectrum of the transistor modulator at tt](docs/modulator_spectrum_tt.png)
 
-The slow and fast corners of the whole modulator still stop part-way on 'timestep too small'. The stops that were
+No whole run of the present modulator with its real supply has finished: every corner, tt too, stops part-way on
+'timestep too small'. The stops that were
 traced came while a comparator regenerated slowly from a small input and ngspice's truncation-error control, whose
 charge tolerance was above the charge of the comparators' fF nodes, let the step grow past the regeneration; the deck
 now sets chgtol to 1e-15 C, which moved the stops later but did not remove them all
@@ -64,7 +66,7 @@ against transistors) were run once for every block's short bench: no block faile
 `make modulator` builds the netlists and runs `signoff sim signoff/baciq.toml modulator --corner tt`. It prints
 sndr_db, tone_dbfs and power_mw (VDD through the pad's 0.5 Ohm), with the reference currents and the bias pin's power
 beside them, and leaves the spectrum as spectrum.png and spectrum.txt in build/modulator_tt/spec/modulator/tt. One
-run took @@MODMIN@@ minutes on one thread at tt in the CI run. Other make targets: `make cubic` (the first stage's
+run would take about 78 minutes on one thread at tt (the CI run: 805 s for the 50 cycles before its stop). Other make targets: `make cubic` (the first stage's
 cubic error at four corners), `make crossed` (every block's short bench at the crossed corners),
 `make modulator-reltol` (the modulator at tt with reltol 1e-4, the check of the deck's tolerance: not run yet).
 

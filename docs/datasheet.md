@@ -30,14 +30,14 @@ reference loop (Python). Nothing here is from an extracted layout yet: the first
 ## Characteristics
 
 Conditions: 1.2 V, 27 C, tt models unless named; -6 dBFS complex tone at +4.125 MHz from 200 Ohm a side; VDD through
-the pad's 0.5 Ohm. "The CI run" is the clean-clone run of .ci/run on commit @@COMMIT@@, 2026-12-20 (docs/ci-budget.md);
+the pad's 0.5 Ohm. "The CI run" is the clean-clone run of .ci/run on commit 0a3d739, 2026-12-20 (docs/ci-budget.md);
 every figure is of the schematic unless named.
 
 | figure | limit | value | source |
 |---|---|---|---|
-| in-band SNDR, 288 cycles, last 256 analysed | >= 40 dB (every corner) | @@SNDR@@ dB at tt; ss_cold, ss_hot and ff_hot stopped on ngspice 'timestep too small' after 1.481, 1.888 and 2.135 us of 18.07 us | transistor modulator, the CI run; post-processed by python3 -m baciq.post_modulator |
-| tone | -6 dBFS applied | @@TONE@@ dBFS (signal gain a1/b1 = 0.775, -2.2 dB) | same run |
-| supply power (VDD) | <= 4.5 mW | @@POWER@@ mW | same run, from the supply source's current over the analysed samples |
+| in-band SNDR, 288 cycles, last 256 analysed | >= 40 dB (every corner) | not measured: tt, ss_cold, ss_hot and ff_hot stopped on ngspice 'timestep too small' after 3.135, 1.481, 1.888 and 2.135 us of 18.07 us; 48.98 dB at tt in the first cut's run with VDD through ngspice's 1e-12 Ohm floor (earlier landing) | transistor modulator, the CI run |
+| tone | -6 dBFS applied | not measured (the same stops); -8.18 dBFS in the first cut's run | same runs |
+| supply power (VDD) | <= 4.5 mW | not measured (the tt run stops before the analysed samples); about 2.9 mW summed from the block runs at tt | the CI run; ota_stb, clkgen, cmp at tt |
 | SNDR at -6 dBFS, worst record | >= 56 dB (model) | 52.05 dB | reference loop (Python coefficient search), not the model; the model is not built |
 | maximum stable amplitude | | 0.0 dBFS | reference loop, coefficient search |
 | OTA phase margin, both phases, DM (OTA1 Phi1, OTA1 Phi2, OTA2 Phi1, OTA2 Phi2) | >= 55 deg | 63.6, 72.4, 71.2, 78.7 deg at tt; 62.2 deg at ff_hot, the worst of four corners | ota_stb with the networks as built, the CI run |
@@ -59,8 +59,9 @@ every figure is of the schematic unless named.
 
 ![Spectrum of the transistor modulator at tt](modulator_spectrum_tt.png)
 
-The spectrum of OUTI + j OUTQ of the transistor modulator at tt (256 samples, periodic Hann window; the CI run's
-modulator at tt; post-processed by python3 -m baciq.post_modulator),
+The spectrum of OUTI + j OUTQ of the first cut's transistor modulator at tt (256 samples, periodic Hann window;
+VDD through ngspice's 1e-12 Ohm floor; signoff sim at tt, 2026-12-20, earlier landing; post-processed by
+python3 -m baciq.post_modulator); no whole run of the present circuit has finished yet,
 drawn by `python3 -m baciq.post_modulator` from the run's streams and copied here: the tone at +4.125 MHz (bin 66),
 noise shaped to a notch at +4 MHz, the band 3.75-4.25 MHz marked.
 

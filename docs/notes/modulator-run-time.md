@@ -43,7 +43,9 @@ thread, schematic; the machine shared with other runs, so seconds compare only w
 - Not taken: trtol 20 (fewer points, as many iterations), bypass (no effect on these devices), abstol 1e-9 (no
   gain), Sparse in place of KLU (2.7 times the transient's CPU time, 37 s of factorisation where KLU takes 1.8).
 
-The whole run at tt in the CI run: @@MODMIN@@ CPU-minutes (docs/ci-budget.md), against the plan's 20 a corner.
+No whole run of the present circuit has finished (each corner stops part-way: docs/notes/modulator-timestep-too-small.md).
+In a clean-clone CI run on commit 0a3d739 (docs/ci-budget.md) the runs took 15.4-19.4 s a cycle before their stops
+(tt: 805 s for its first 50 cycles), about 75-95 CPU-minutes for the 289 cycles, against the plan's 20 a corner.
 What still costs: device evaluation (about 90% of the time; each PSP evaluation about 8 us), about 1,000 Newton
 iterations a cycle, most of them in the 4 ns after each clock edge, where the comparators regenerate and the phase
 sequence steps; the switches (half of the analog transistors, kept as transmission gates as the specification asks)
