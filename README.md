@@ -21,7 +21,7 @@ IBIAS -> BIAS (wide-swing cascoded mirrors) -> four OTAs;   VREFP VREFN VCMI VCM
 
 Figures of the schematic (transistor runs, one ngspice thread each) and of the reference loop (Python). Nothing here
 is from an extracted layout: the first stage is not drawn yet. "The CI run" is a run of .ci/run on a clean clone of
-commit 0a3d739 beside the shared folder, with an empty HOME, on 2026-12-20 (`signoff run signoff/baciq.toml`,
+commit 0cfb2c7 beside the shared folder, with an empty HOME, on 2026-12-20 (`signoff run signoff/baciq.toml`,
 every bench at tt, ss_cold, ss_hot and ff_hot, 8 mismatch samples where a row asks, and the planted fault);
 docs/ci-budget.md lists its runs and their CPU time. signoff/pending lists every row not met or not built;
 docs/datasheet.md has the full table.
@@ -32,7 +32,7 @@ docs/datasheet.md has the full table.
 | transistor modulator tone | (-6 dBFS applied) | not measured (the same stop); -8.18 dBFS in the first cut's run | same runs |
 | supply power, VDD through the pad's 0.5 Ohm (power) | <= 4.5 mW | not measured (the tt run stops before the analysed samples); about 2.9 mW summed from block runs at tt (OTAs, clock generator with its loads, comparators) | the CI run; pending |
 | modulator SNDR at the other corners (function) | >= 40 dB | not measured: the runs stop on ngspice 'timestep too small' at ss_cold after 1.481 us, ss_hot after 1.888 us, ff_hot after 2.135 us of 18.07 us | modulator, schematic, the CI run; pending (docs/notes/modulator-timestep-too-small.md) |
-| modulator run time, one thread | <= 20 CPU-minutes a corner (plan) | 14.7-18.6 s a cycle at the four corners before their stops (tt: 738 s for its first 50 cycles), about 70-90 minutes for 289 cycles | the CI run (docs/ci-budget.md) |
+| modulator run time, one thread | <= 20 CPU-minutes a corner (plan) | 16.4-20.4 s a cycle at the four corners before their stops (tt: 850 s for its first 50 cycles), about 80-100 minutes for 289 cycles | the CI run (docs/ci-budget.md) |
 | OTA phase margin, DM, both phases (ota_pm) | >= 55 deg | 63.6 deg at tt; 62.2 deg at ff_hot, the worst of four corners (OTA1 in Phi1); 56.3 deg at the worst crossed corner (ss, 1.08 V, 85 C, bcs passives) | ota_stb, schematic, the CI run; make crossed (docs/notes/crossed-corners.md, before the OTAs' triode Miller zero) |
 | OTA phase margin, CM (ota_cm_pm) | >= 55 deg | 99.6 deg at tt; 96.3 deg at ss_cold, the worst | ota_stb, the CI run |
 | first-stage settling, sigma = -1 step (settling) | <= 0.1% extracted | 0.014% at tt; 0.035% at ff_hot, the worst of four corners | settle, schematic, the CI run; not extracted |
@@ -66,7 +66,7 @@ against transistors) were run once for every block's short bench: no block faile
 `make modulator` builds the netlists and runs `signoff sim signoff/baciq.toml modulator --corner tt`. It prints
 sndr_db, tone_dbfs and power_mw (VDD through the pad's 0.5 Ohm), with the reference currents and the bias pin's power
 beside them, and leaves the spectrum as spectrum.png and spectrum.txt in build/modulator_tt/spec/modulator/tt. One
-run would take about 71 minutes on one thread at tt (the CI run: 738 s for the 50 cycles before its stop). Other make targets: `make cubic` (the first stage's
+run would take about 82 minutes on one thread at tt (the CI run: 850 s for the 50 cycles before its stop). Other make targets: `make cubic` (the first stage's
 cubic error at four corners), `make crossed` (every block's short bench at the crossed corners),
 `make modulator-reltol` (the modulator at tt with reltol 1e-4, the check of the deck's tolerance: not run yet).
 

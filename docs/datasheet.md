@@ -30,7 +30,7 @@ reference loop (Python). Nothing here is from an extracted layout yet: the first
 ## Characteristics
 
 Conditions: 1.2 V, 27 C, tt models unless named; -6 dBFS complex tone at +4.125 MHz from 200 Ohm a side; VDD through
-the pad's 0.5 Ohm. "The CI run" is the clean-clone run of .ci/run on commit 0a3d739, 2026-12-20 (docs/ci-budget.md);
+the pad's 0.5 Ohm. "The CI run" is the clean-clone run of .ci/run on commit 0cfb2c7, 2026-12-20 (docs/ci-budget.md);
 every figure is of the schematic unless named.
 
 | figure | limit | value | source |

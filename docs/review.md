@@ -18,7 +18,7 @@ also stands in signoff/pending where it concerns a row of the specification.
 | DR7 sqnr-headroom | `python3 -m baciq.search` (python/baciq/coefficients.toml): clipped states, four tone bins (one 48 kHz above 4 MHz), three phases, 16,384-sample records, the noise budget and a +-3% spread, admitting only points that convert a sustained 0 dBFS tone without overload. Best worst-record SNDR 52.05 dB at a1/b1 = 0.775, b2/(2 a2 b1) = 1 (reference loop, model arithmetic). | missed: 52.05 dB against the model row's 56 dB; first recorded attempt toward out-of-reach |
 | DR8 overload-recovery | The search's burst records: the chosen point returns within 1 dB of its SNDR 184 samples after a 0 dBFS burst and 212 after +3 dBFS; states clip at +-1.0 full scale; maximum stable amplitude 0.0 dBFS (reference loop). | met in the reference loop; the model's case is pending with the model |
 | DR9 exchange-noise | The search's noise figure counts every sampled capacitor, the exchange's 1/a1 among them: 72 - 10 log10(3.2 + 1/a1) dB under the -6 dBFS tone, 62.6 dB at a1 = 0.18 (an estimate). The model's terms from .noise are not built. | estimate in the search; model pending (not built) |
-| DR10 ci-time | The modulator's run time measured in each CI run (docs/notes/modulator-run-time.md); the budget of the whole sign-off in CPU-minutes, run by run, in docs/ci-budget.md (R10). | missed: the first cut took 58-87 min a corner (125 min at tt in a later clean-clone run); the present circuit's runs take 14.7-18.6 s a cycle (about 70-90 min for a whole run), and none finishes yet |
+| DR10 ci-time | The modulator's run time measured in each CI run (docs/notes/modulator-run-time.md); the budget of the whole sign-off in CPU-minutes, run by run, in docs/ci-budget.md (R10). | missed: the first cut took 58-87 min a corner (125 min at tt in a later clean-clone run); the present circuit's runs take 16.4-20.4 s a cycle (about 80-100 min for a whole run), and none finishes yet |
 | DR11 output-window | a1 = 0.18 and a2 = 0.705 put the -6 dBFS states' 99.9th percentile at 0.55 and 0.53 full scale (0.22 V differential); OTA DC gain at the window's edges (0.14/0.36 V) 61.8 dB at ss_hot, benches/ota_stb.sp. | states met; the plan's 72 dB gain budget missed (61.8-65.5 dB; no locked row) |
 | DR12 dac-levels | spice/baciq_stage.spice: each DAC plate swaps between VREFP and VREFN every sample; no plate is ever parked at a mid level. | met (by construction, read in the netlist) |
 | DR13 bias-headroom | xschem/baciq_bias.sch: wide-swing cascoded mirrors fed forward from IBIAS (no self-biased loop); each output 9.87-10.12 uA into an OTA's IBN at the four corners (hand run of the schematic). | met (hand run, schematic) |
@@ -32,7 +32,7 @@ the clean-clone run of .ci/run listed in docs/ci-budget.md.
 | finding | answered by | state |
 |---|---|---|
 | R1 timestep-stops | Short decks that reach a stop, one kind of device swapped at a time (docs/notes/modulator-timestep-too-small.md): no device kind removes the stops; the last accepted step before one spanned a comparator's slow regeneration from a near-zero input, which the truncation-error control did not see, since ngspice's chgtol (1e-14 C) exceeds the charge of any fF node. The deck sets chgtol = 1e-15 C with its reason; made on the way: the clock generator without poly resistors, the OTAs' Miller zero as a triode NMOS (the one stop that the rppd resistors were shown to cause), the start from uic. Rows function and function_tt. | missed: the stops are rarer and later but not gone: with VDD through the pad's 0.5 Ohm, every corner's whole run stops (tt 3.135 us, ss_cold 1.481 us, ss_hot 1.888 us, ff_hot 2.135 us of 18.07 us; the CI run); function and function_tt are pending; the next stop traced is an edge of the clock generator's end of Phi1 crossed in one step |
-| R2 run-time | The clock generator at 318 transistors (804 before; no rppd, no cap_cmim; docs/notes/clkgen-gate-delays.md), the sequencer at four flip-flops (198 transistors, 292 before), the modulator at about 1,220 PSP transistors (1,780 before); reltol 2e-3 (29% fewer iterations than 1e-3) and chgtol 1e-15 (26% more than the default); docs/notes/modulator-run-time.md. | missed: 14.7-18.6 s a cycle at the four corners in the CI run (tt 738 s for its first 50 cycles), about 70-90 CPU-minutes a whole run against 20; the clock generator at 318 transistors is met (about 300 asked); no whole run has finished to time |
+| R2 run-time | The clock generator at 318 transistors (804 before; no rppd, no cap_cmim; docs/notes/clkgen-gate-delays.md), the sequencer at four flip-flops (198 transistors, 292 before), the modulator at about 1,220 PSP transistors (1,780 before); reltol 2e-3 (29% fewer iterations than 1e-3) and chgtol 1e-15 (26% more than the default); docs/notes/modulator-run-time.md. | missed: 16.4-20.4 s a cycle at the four corners in the CI run (tt 850 s for its first 50 cycles), about 80-100 CPU-minutes a whole run against 20; the clock generator at 318 transistors is met (about 300 asked); no whole run has finished to time |
 | R3 supply-reading | VDD through the pad's 0.5 Ohm (benches/modulator.sp) with 500 pF of MOS decoupling owned by the IP (spice/baciq_mod.spice); power_mw is that source's current over the analysed samples. | built, not measured: the supply and the decoupling are in; the power row is pending because the tt run stops before the analysed samples; the block runs at tt sum to about 2.9 mW |
 | R4 power-tool-row | The power row is judged as any other: the 'tool:' row is gone from signoff/pending, since the figure is now the supply's own and positive. | done: the row is pending as not measured, with no 'tool:' reason |
 | R5 solver-tolerance | `make modulator-reltol` runs the deck at tt with reltol 1e-4 in place of its 2e-3 (build/modulator_reltol). | pending: not run yet (about three times the deck's CPU time, several hours on one thread); the deck's tolerance stands unchecked against it |
@@ -40,7 +40,7 @@ the clean-clone run of .ci/run listed in docs/ci-budget.md.
 | R7 drawn-block-sign-off | The first stage is not drawn; signoff/baciq_fe.limits.toml is copied from the lock. | pending (fe-layout in signoff/pending): no layout script, no analog configuration, no extracted settle or modulator run yet |
 | R8 model-sndr-limit | The coefficient search is the first recorded attempt (52.05 dB, reference loop). | pending: the model is not built |
 | R9 model-fault-target | | pending: the model and its fault are not built |
-| R10 cpu-budget | docs/ci-budget.md lists every run of the CI run's `signoff run` with its CPU-minutes (python3 -m baciq.cpu_table); the cubic bench left the configuration for `make cubic`; settle is one run at a 250 ps maximum step (R11), ota_stb six sweeps (docs/notes/ota-stb-run-time.md), clkgen four samples at a 1 ns maximum step. | missed for now: docs/ci-budget.md sums the CI run's runs; the modulator's four runs stop early there, so the sum is not that of a whole sign-off; four whole modulator runs at about 70-90 CPU-minutes each would alone take about 280-360, against the budget of 200 |
+| R10 cpu-budget | docs/ci-budget.md lists every run of the CI run's `signoff run` with its CPU-minutes (python3 -m baciq.cpu_table); the cubic bench left the configuration for `make cubic`; settle is one run at a 250 ps maximum step (R11), ota_stb six sweeps (docs/notes/ota-stb-run-time.md), clkgen four samples at a 1 ns maximum step. | missed for now: docs/ci-budget.md sums the CI run's runs; the modulator's four runs stop early there, so the sum is not that of a whole sign-off; four whole modulator runs at about 80-100 CPU-minutes each would alone take about 320-390, against the budget of 200 |
 | R11 settle-cost | benches/settle.sp: one transient with each step's Phi2 stretched, an explicit 250 ps maximum step (docs/notes/settle-one-run.md). | met: about 1 CPU-minute a corner (signoff sim settle, 2026-12-20; the CI run's figures in docs/ci-budget.md), against 3 |
 | R12 trim-search | | pending: the model's trim search is not built; the iqcap bench prints the best code of every mismatch sample from the signed error |
 | R13 image-blind-to-layout | | pending: the first stage is not drawn; the iqcap bench measures each input path through its real switches and trim array on the schematic |

@@ -44,8 +44,8 @@ thread, schematic; the machine shared with other runs, so seconds compare only w
   gain), Sparse in place of KLU (2.7 times the transient's CPU time, 37 s of factorisation where KLU takes 1.8).
 
 No whole run of the present circuit has finished (each corner stops part-way: docs/notes/modulator-timestep-too-small.md).
-In a clean-clone CI run on commit 0a3d739 (docs/ci-budget.md) the runs took 14.7-18.6 s a cycle before their stops
-(tt: 738 s for its first 50 cycles), about 70-90 CPU-minutes for the 289 cycles, against the plan's 20 a corner.
+In a clean-clone CI run on commit 0cfb2c7 (docs/ci-budget.md) the runs took 16.4-20.4 s a cycle before their stops
+(tt: 850 s for its first 50 cycles), about 80-100 CPU-minutes for the 289 cycles, against the plan's 20 a corner.
 What still costs: device evaluation (about 90% of the time; each PSP evaluation about 8 us), about 1,000 Newton
 iterations a cycle, most of them in the 4 ns after each clock edge, where the comparators regenerate and the phase
 sequence steps; the switches (half of the analog transistors, kept as transmission gates as the specification asks)
