@@ -4,7 +4,7 @@ Baciq transistor modulator: 288 cycles at 16 MHz, coherent -6 dBFS complex tone 
 * registers OUTI(n), OUTQ(n) on the falling edge inside sample n. The post-processing (python3 -m
 * baciq.post_modulator) reads streams.txt at t_n + T, analyses n = 32..287 (256 samples, tone at bin 66, band bins
 * 60-68, periodic Hann window) and prints sndr_db and tone_dbfs.
-* Sources are the bench's, each through a source impedance (the supply through a pad and bond wire). The input is a
+* Sources are the bench's, each through a source impedance (the supply through the pad's 0.5 Ohm). The input is a
 * complex tone I = 0.2 cos(wt), Q = 0.2 sin(wt) volts differential (-6 dBFS of the 0.4 V full scale) from a 200 Ohm
 * source a side (a mixer's output), common mode VCMI. Common-mode nodes start from .ic at their targets
 * (design-review DR14): the OTAs' outputs and summing nodes, and their CMFB control nodes.
