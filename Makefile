@@ -1,4 +1,4 @@
-# Baciq build. `make` builds the netlists and the sequencer's cell netlist; `make test` runs the tests and signoff.
+# Baciq build. `make` builds the netlists, the sequencer's cell netlist and the drawn first stage; `make test` runs the tests and signoff.
 SHELL := /bin/bash
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
@@ -7,7 +7,7 @@ NETLISTS := $(patsubst %,build/xschem/%.spice,$(LEAVES))
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
 .PHONY: all netlists seq test pytest signoff modulator modulator-reltol cubic crossed clean
-all: netlists seq
+all: netlists seq layout
 
 netlists: $(NETLISTS)
 
@@ -32,8 +32,14 @@ test: all pytest signoff
 pytest:
 	python3 -m pytest tests -q
 
+# Each configuration in signoff/ is run whole, side by side: the drawn first stage's (drc, lvs, pex and its one row)
+# and the models configuration (every row of the specification). Either failing fails; the drawn stage's report
+# is printed first, so the last line is the verdict of signoff/baciq.toml.
 signoff: all
-	signoff run signoff/baciq.toml
+	@mkdir -p build
+	rc=0; signoff run signoff/baciq_fe.toml >build/signoff_fe.log 2>&1 & fe=$$!; \
+	signoff run signoff/baciq.toml >build/signoff_baciq.log 2>&1 || rc=1; wait $$fe || rc=1; \
+	cat build/signoff_fe.log build/signoff_baciq.log; exit $$rc
 
 # The transistor modulator at the typical corner, alone: its figures, then its spectrum (PNG and text beside it).
 modulator: all
@@ -237,3 +243,14 @@ crossed: netlists
 
 clean:
 	rm -rf build
+
+# The drawn first stage (architecture section 7): the layout from layout/baciq_fe.py (the kit's PCells, KLayout's
+# Python in $PYTHON_EXE), its LVS schematic from the existing sources without the estimated wire loads, and the
+# crossing check (no I input shape over a Q input shape). Judged by `signoff run signoff/baciq_fe.toml`.
+.PHONY: layout
+layout: netlists
+	@test -x "$(PYTHON_EXE)" || { echo "PYTHON_EXE (python with the klayout module) is not set"; exit 1; }
+	@mkdir -p build/gds build/fe
+	$(PYTHON_EXE) layout/baciq_fe.py build/gds/baciq_fe.gds
+	python3 layout/fe_netlist.py build/fe/baciq_fe.spice
+	$(PYTHON_EXE) layout/crossing_check.py build/gds/baciq_fe.gds
