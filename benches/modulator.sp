@@ -104,6 +104,25 @@ CLQ outq 0 10f
 + v(xmod.xbe.ap1)=0.25 v(xmod.xbe.ap2)=0.8 v(xmod.xbe.an1)=0.25 v(xmod.xbe.an2)=0.8 v(xmod.xbe.bp1)=0.25
 + v(xmod.xbe.bp2)=0.8 v(xmod.xbe.bn1)=0.25 v(xmod.xbe.bn2)=0.8
 
+* Step guard: bench elements that no node of the circuit sees. ngspice cannot recover from a failed Newton attempt
+* in this circuit: its transient loop retries a failed time point with ever smaller steps but starts each retry from
+* the failed attempt's last iterate, not from the last accepted solution, and the kit's PSP transistors are OSDI
+* devices, which take their terminal voltages from that iterate (ngspice's built-in devices predict theirs from the
+* accepted points instead); so the first failed attempt ends the run ('timestep too small'). The attempts that failed
+* were steps of 0.2 to 1 ns across an edge that the truncation-error control had not foreseen: the start of Phi1
+* after the clock generator's slow non-overlap ramp, a comparator regenerating from a small input, and the clock's
+* own rising edge, whose first step after the clock source's breakpoint ngspice takes as a tenth of the step before
+* it: 0.2 ns, the whole edge, after a 2 ns step (docs/notes/modulator-timestep-too-small.md). ngspice has no maximum
+* step for a part of the period, so BSG drives CSG with a 2 GHz sine gated by VSGW, a pulse from 1 ns before to
+* 4.5 ns after each clock edge (the windows in which the clock generator, the comparators and the sequencer switch):
+* VSGW's corners are breakpoints, so the window opens with a short step, and the truncation-error control of CSG's
+* charge holds the step under about 105 ps inside it (the failed steps were 0.2 ns or more) and leaves it free in
+* between; over the first 150 ns at tt it took 23% more Newton iterations than the deck without it. No figure reads
+* sg or sgw.
+VSGW sgw 0 PULSE(0 1 {t0 - 1n} 20p 20p {5.5n - 20p} {tper/2})
+BSG sg 0 V={v(sgw)*sin(2*pi*2g*time)}
+CSG sg 0 1p
+
 * KLU: the default sparse solver spent most of a run refactoring this matrix (docs/notes/modulator-run-time.md);
 * a 2 ns maximum step, which the truncation-error control shortens at every edge. Trapezoidal integration and
 * reltol 2e-3 here (the other benches keep gear and 1e-4): device evaluation of about 1,200 PSP transistors is 90% of

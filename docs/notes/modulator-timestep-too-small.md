@@ -138,3 +138,51 @@ The deck sets chgtol = 1e-15 C (benches/modulator.sp, with the reason beside it)
 reason: the clock generator without poly resistors, the OTAs' Miller zero as a triode NMOS, the real supply with the
 IP's decoupling, and the start from uic. The whole runs at the four corners with it are those of the CI run in
 docs/ci-budget.md.
+
+## Third pass: why one failed attempt ends the run, and the step guard
+
+Seen: with chgtol 1e-15 every corner still stopped, each at its own instant (the CI run of 0cfb2c7: tt 3.135 us,
+ss_cold 1.481 us, ss_hot 1.888 us, ff_hot 2.135 us).
+
+Runs (schematic, 2026-12-20, ngspice by hand on copies of that CI run's folders, one thread; the rejection callback
+of build-only scripts through ngspice's shared library):
+- ff_hot to its stop, every time point logged: 2,782 accepted points and 673 truncation-error rejections over the
+  first microsecond, and no Newton failure at all until 2134.95 ns, the start of the clock's 34th rising edge (a
+  breakpoint of the clock source). There the first step after the breakpoint was 0.2 ns, a tenth of the 2 ns step
+  before it (the edge's end was not yet a breakpoint), across the whole 100 ps edge; Newton failed on it, and then
+  on every retry at 1/8 of the step before, down to 2e-20 s. The tt stop, 3134.95 ns, is the same instant of its
+  50th edge.
+- The ff_hot deck varied one setting at a time, to 2.2-2.3 us: gear in place of trapezoidal, itl4 = 1000, and
+  trtol = 1 (2.6 times the CPU) stop at the same 2134.95 ns; a 0.5 ns maximum step stops 1.8 ns later; Sparse in
+  place of KLU, xmu = 0.45 and cshunt = 1e-16 F stop at 886.4-886.6 ns; chgtol 1e-16 at 1761.56 ns; a PWL clock
+  whose mid-edge and edge ends are breakpoints at 386.75 ns (and at 72.45 ns with chgtol 1e-16); a clock source
+  without breakpoints (a tanh of a sine) at its first edge, 10.08 ns, after a 0.5 ns step across it.
+- The last accepted steps before the stops at 1761.56 and 2136.77 ns (every node saved): 0.20-0.22 ns steps that
+  carried the start of Phi1, the clock generator's P1 chain after its slow non-overlap ramp (p1een, y2, meem) and
+  the OTAs' P1B lines from 1.32 to 0.1-0.44 V, in one step. A restart of the stopped deck from all its node
+  voltages at 2134.27 ns (uic) ran through the instant: the failure needs the exact state and step sequence.
+- Nodes that float between off transistors (stack nodes in the clock generator and the sequencer's flip-flops)
+  sit up to 0.44 V below ground or 0.1 V above VDD between edges, kicked there by their gates; trapezoidal
+  integration rings by +-3 mV on some stack nodes at 2 ns steps. Neither was shown to cause a stop.
+
+Cause: every stop is the run's first failed Newton attempt, on a step of 0.2 ns or more across an edge that the
+truncation-error control did not foresee (an edge that grows from a slow start, or the clock edge taken after a
+long step). One failure ends the run because of how ngspice retries: after a failed attempt its transient loop
+cuts the step by eight and starts the next attempt from the failed attempt's last iterate, which it does not
+restore to the last accepted solution; ngspice's built-in devices ignore it on a retry and predict their voltages
+from the accepted points, but OSDI devices (the kit's PSP transistors and r3_cmc resistors) take theirs from it
+(read in ngspice's published sources, src/osdi/osdiload.c and src/spicelib/analysis/dctran.c). So every retry
+starts from the diverged iterate and fails too, whatever the step. This is ngspice's behaviour with OSDI models,
+not the circuit's; the circuit's part is that its latches and delay chains make edges that grow faster than the
+step control foresees, which any step control meets.
+
+Fix: the deck keeps the step short wherever those edges can come, the windows from 1 ns before to 4.5 ns after
+each clock edge, with bench elements that no circuit node sees (benches/modulator.sp, "step guard"): a 2 GHz sine
+on a 1 pF capacitor, gated on in the windows by a pulse source whose corners are breakpoints, so that the
+truncation-error control holds the step under about 105 ps in the windows and leaves it free between them; the
+window opens a nanosecond ahead of the edge, so the step after the clock's breakpoint is a tenth of a short one.
+Tried on the way: a gate without breakpoints (the window's opening was stepped over, and the step after the
+clock's breakpoint was 0.2 ns again: stops at the rising edges at 2.260 us ff_hot, 2.385 us ss_cold, 2.947 us
+tt); a 3 GHz gate from 1.5 ns before the edge (steps under 82 ps, 41% more Newton iterations over the first
+150 ns at tt than no gate; the 2 GHz gate 23%, a 1.5 GHz gate 15% with steps up to 150 ps, too close to the
+steps that failed).
