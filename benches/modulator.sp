@@ -81,9 +81,12 @@ CLQ outq 0 10f
 + v(xmod.xfe.xotaa.vc)=0.41 v(xmod.xfe.xotab.vc)=0.41 v(xmod.xbe.xotaa.vc)=0.41 v(xmod.xbe.xotab.vc)=0.41
 + v(xmod.xfe.xotaa.vc1)=0.39 v(xmod.xfe.xotab.vc1)=0.39 v(xmod.xbe.xotaa.vc1)=0.37 v(xmod.xbe.xotab.vc1)=0.37
 
-* Every capacitor plate that its switches can leave floating starts at its level, with no charge on its capacitor
-* beyond the common modes (summing plates at VCMX, output plates at VCMO, DAC reference plates at the references,
-* input plates and the trim units' switched plates at VCMI).
+* Every capacitor plate that its switches can leave floating starts at its level (summing plates at VCMX, output
+* plates at VCMO, DAC reference plates at the references, input plates and the trim units' switched plates at
+* VCMI). These are the cap_cmim instances' outer nodes: the kit's cap_cmim puts its capacitor behind a 55 mOhm
+* series resistor on an inner node, which uic starts at 0 V, so each capacitor starts with that plate at 0 V and
+* its charge settles through the resistor in picoseconds; the 32 cycles before the analysed samples are there for
+* the start to settle (this start was found on the drawn first stage's settle bench, docs/notes/settle-fe-warm-up.md).
 .ic v(xmod.xfe.xsta.c1sa)=0.8 v(xmod.xfe.xsta.c1oa)=0.25 v(xmod.xfe.xsta.c1sb)=0.8 v(xmod.xfe.xsta.c1ob)=0.25
 + v(xmod.xfe.xsta.c2sa)=0.8 v(xmod.xfe.xsta.c2oa)=0.25 v(xmod.xfe.xsta.c2sb)=0.8 v(xmod.xfe.xsta.c2ob)=0.25
 + v(xmod.xfe.xsta.dp2)=0.8 v(xmod.xfe.xsta.dn2)=0.8 v(xmod.xfe.xsta.dp1)=0.4 v(xmod.xfe.xsta.dn1)=0.8
