@@ -19,20 +19,23 @@ IBIAS -> BIAS (wide-swing cascoded mirrors) -> four OTAs;   VREFP VREFN VCMI VCM
 
 ## Results
 
-Figures of the schematic (transistor runs, one ngspice thread each) and of the reference loop (Python). Nothing here
-is from an extracted layout: the first stage is not drawn yet. "The CI run" is a run of .ci/run on a clean clone of
-commit 0cfb2c7 beside the shared folder, with an empty HOME, on 2026-12-20 (`signoff run signoff/baciq.toml`,
-every bench at tt, ss_cold, ss_hot and ff_hot, 8 mismatch samples where a row asks, and the planted fault);
-docs/ci-budget.md lists its runs and their CPU time. signoff/pending lists every row not met or not built;
-docs/datasheet.md has the full table.
+Figures of the schematic (transistor runs, one ngspice thread each), of the drawn first stage's extraction where
+named, and of the reference loop (Python). "The CI run" is a run of .ci/run on a clean clone of commit 8350b1a beside
+the shared folder, with an empty HOME, on 2026-12-20 (`signoff run` of signoff/baciq.toml, every bench at tt,
+ss_cold, ss_hot and ff_hot, 8 mismatch samples where a row asks, and the planted fault; and of signoff/baciq_fe.toml,
+the drawn first stage); docs/ci-budget.md lists its runs and their CPU time. The modulator's figures are also those
+of `signoff sim` of the same deck at each corner on the same day (build/w2, run side by side), which the CI run
+repeats. signoff/pending lists every row not met or not built; docs/datasheet.md has the full table.
 
 | figure | limit | value | run, corner, source |
 |---|---|---|---|
-| transistor modulator SNDR, -6 dBFS tone at 4.125 MHz (function_tt) | >= 40 dB | not measured: the run stops on 'timestep too small' after 3.135 us of 18.07 us; 48.98 dB in the first cut's run, which finished only with VDD through ngspice's 1e-12 Ohm floor (earlier landing, signoff sim at tt, 2026-12-20) | modulator, tt, schematic, the CI run; pending |
-| transistor modulator tone | (-6 dBFS applied) | not measured (the same stop); -8.18 dBFS in the first cut's run | same runs |
-| supply power, VDD through the pad's 0.5 Ohm (power) | <= 4.5 mW | not measured (the tt run stops before the analysed samples); about 2.9 mW summed from block runs at tt (OTAs, clock generator with its loads, comparators) | the CI run; pending |
-| modulator SNDR at the other corners (function) | >= 40 dB | not measured: the runs stop on ngspice 'timestep too small' at ss_cold after 1.481 us, ss_hot after 1.888 us, ff_hot after 2.135 us of 18.07 us | modulator, schematic, the CI run; pending (docs/notes/modulator-timestep-too-small.md) |
-| modulator run time, one thread | <= 20 CPU-minutes a corner (plan) | 16.4-20.4 s a cycle at the four corners before their stops (tt: 850 s for its first 50 cycles), about 80-100 minutes for 289 cycles | the CI run (docs/ci-budget.md) |
+| transistor modulator SNDR, -6 dBFS tone at 4.125 MHz, 288 cycles, last 256 analysed (function_tt) | >= 40 dB | 55.16 dB at tt | modulator, schematic, the CI run and signoff sim at tt |
+| transistor modulator tone | (-6 dBFS applied) | -8.14 dBFS at tt (-8.12 to -8.15 dBFS at the four corners) | same runs |
+| supply power, VDD through the pad's 0.5 Ohm, analysed samples (power) | <= 4.5 mW | 2.88 mW at tt (2.24 mW ss_cold, 2.38 mW ss_hot, 3.51 mW ff_hot); references 11.3 uA each, bias pin 3.9 uW | same runs |
+| modulator SNDR at every corner (function) | >= 40 dB | 55.16 dB tt, 51.08 dB ss_cold, 55.56 dB ss_hot, 49.72 dB ff_hot | modulator, schematic, same runs |
+| modulator run time, one thread | <= 20 CPU-minutes a corner (plan) | about 98-102 CPU-minutes a whole run (105-109 minutes of wall time, eight runs on the eight cores; the step guard takes about 23% more Newton iterations) | signoff sim at the four corners, 2026-12-20 (docs/notes/modulator-run-time.md); missed |
+| drawn first stage: drc, lvs, pex; area | 0 errors, match | 0 errors, match, 6,729 fF of wiring; 589 x 379 um (223,255 um2) | signoff/baciq_fe.toml, extracted, the CI run |
+| first-stage settling on the extraction (project's row settle_fe) | <= 0.1% | not yet a valid measurement: 0.0096% tt, 0.655% ss_cold, with the bench's warm-up leaving the OTAs' CMFB unsettled | settle_fe, extracted, signoff run of signoff/baciq_fe.toml, 2026-12-20; pending |
 | OTA phase margin, DM, both phases (ota_pm) | >= 55 deg | 63.6 deg at tt; 62.2 deg at ff_hot, the worst of four corners (OTA1 in Phi1); 56.3 deg at the worst crossed corner (ss, 1.08 V, 85 C, bcs passives) | ota_stb, schematic, the CI run; make crossed (docs/notes/crossed-corners.md, before the OTAs' triode Miller zero) |
 | OTA phase margin, CM (ota_cm_pm) | >= 55 deg | 99.6 deg at tt; 96.3 deg at ss_cold, the worst | ota_stb, the CI run |
 | first-stage settling, sigma = -1 step (settling) | <= 0.1% extracted | 0.014% at tt; 0.035% at ff_hot, the worst of four corners | settle, schematic, the CI run; not extracted |
@@ -44,31 +47,34 @@ docs/datasheet.md has the full table.
 | SNDR at -6 dBFS, worst record (model_sndr) | >= 56 dB, model | 52.05 dB | reference loop, coefficient search (Python); the model is not built |
 | comparator offset budget | | 10 mV (10 mV costs 0.6 dB of the worst record, 15 mV 1.6 dB) | python3 -m baciq.offset_budget (the swapped loop with offsets added, 12 records) |
 
-The spectrum of the first cut's tt run (48.98 dB; VDD through ngspice's 1e-12 Ohm floor, the only setting with which
-that circuit's whole run finished; earlier landing, 2026-12-20; drawn by python3 -m baciq.post_modulator): the tone at
-+4.125 MHz, the noise shaped to a notch at +4 MHz. No whole run of the present circuit has finished yet.
+The spectrum of OUTI + j OUTQ at tt (the last 256 of 288 samples, periodic Hann window; signoff sim at tt,
+2026-12-20, schematic; drawn by python3 -m baciq.post_modulator): the tone at +4.125 MHz, the noise shaped to a notch
+at +4 MHz. Beside it the worst corner, ff_hot (49.72 dB).
 
 ![Spectrum of the transistor modulator at tt](docs/modulator_spectrum_tt.png)
+![Spectrum of the transistor modulator at its worst corner](docs/modulator_spectrum_worst.png)
 
-No whole run of the present modulator with its real supply has finished: every corner, tt too, stops part-way on
-'timestep too small'. The stops that were
-traced came while a comparator regenerated slowly from a small input and ngspice's truncation-error control, whose
-charge tolerance was above the charge of the comparators' fF nodes, let the step grow past the regeneration; the deck
-now sets chgtol to 1e-15 C, which moved the stops later but did not remove them all
-(docs/notes/modulator-timestep-too-small.md). The crossed corners (slow at high supply, fast at low supply, passives
-against transistors) were run once for every block's short bench: no block failed (docs/notes/crossed-corners.md).
+Whole runs finish at every corner since the deck holds ngspice's time step short in the windows around each clock
+edge: ngspice cannot recover from one failed Newton attempt with the kit's OSDI transistors (it retries from the
+failed iterate), and the attempts that failed were steps of 0.2 ns or more across edges that its step control had
+not foreseen (docs/notes/modulator-timestep-too-small.md). The first stage is drawn as a first cut (layout/baciq_fe.py,
+docs/baciq_fe_layout.png): drc clean, lvs matched, no I input shape over a Q input shape; its settling bench on the
+extraction is not yet a valid measurement, and the modulator still runs the schematic. The crossed corners (slow at
+high supply, fast at low supply, passives against transistors) were run once for every block's short bench: no
+block failed (docs/notes/crossed-corners.md).
 
 ## Two commands
 
     make modulator    # the transistor modulator at the typical corner: its figures, then its spectrum
-    make test         # the Python tests, then the whole sign-off: signoff run signoff/baciq.toml
+    make test         # the Python tests, then the whole sign-off of both configurations in signoff/
 
 `make modulator` builds the netlists and runs `signoff sim signoff/baciq.toml modulator --corner tt`. It prints
 sndr_db, tone_dbfs and power_mw (VDD through the pad's 0.5 Ohm), with the reference currents and the bias pin's power
 beside them, and leaves the spectrum as spectrum.png and spectrum.txt in build/modulator_tt/spec/modulator/tt. One
-run would take about 82 minutes on one thread at tt (the CI run: 850 s for the 50 cycles before its stop). Other make targets: `make cubic` (the first stage's
+run takes about 100 CPU-minutes on one thread at tt. Other make targets: `make cubic` (the first stage's
 cubic error at four corners), `make crossed` (every block's short bench at the crossed corners),
-`make modulator-reltol` (the modulator at tt with reltol 1e-4, the check of the deck's tolerance: not run yet).
+`make modulator-reltol` (the modulator at tt with reltol 1e-4, the check of the deck's tolerance: not run yet),
+`make layout` (the drawn first stage's GDS, its LVS schematic and the crossing check; part of `make`).
 
 `make test` is what CI calls (.ci/run). It needs `signoff`, the project's tested sign-off command, which is
 installed on the machine (`signoff help`). Only a last line of SIGNOFF PASS is signed off. Until every row is met,
@@ -118,11 +124,12 @@ sustained 0 dBFS tone without overload.
 | TRIM | xschem/baciq_trim.sch | binary array of 2.13 fF cap_cmim units on the Q input capacitors (code 0-15: -3.39% to +2.97% of C_inI, bench iqcap at tt) |
 | stage | spice/baciq_stage.spice | the switched-capacitor network around one OTA: the C_out/C_CP exchange and the one-bit DAC |
 | FE | spice/baciq_fe.spice | input capacitors fixed to I and Q, the input multiplexer, stage 1 of both halves |
+| FE layout | layout/baciq_fe.py | the first stage drawn with the kit's PCells and plain shapes (first cut): half A above the centre line, half B its mirror, I inputs from the top and Q from the bottom; layout/crossing_check.py traces the input nets on the GDS and fails on any I shape over a Q shape; signoff/baciq_fe.toml signs it off (drc, lvs, pex, settle_fe on the extraction) |
 | BE | spice/baciq_be.spice | stage 2 of both halves and the comparators |
 | MOD | spice/baciq_mod.spice | the whole modulator with the ports of the architecture's section 3 (plus RSTN), and its 500 pF MOS supply decoupling |
 | SEQ | rtl/baciq_seq.sv | the swap and chop sequencer (four flip-flops), its TEST decode and the de-swap; `make seq` synthesises it with Yosys to the kit's cells (flow/synth.tcl) and writes the cell netlist as SPICE (flow/netlist_spice.py), which the modulator deck runs |
 
-Benches (benches/, plain ngspice decks run by `signoff sim`): modulator, settle, ota_stb, clkgen, cmp, and the
+Benches (benches/, plain ngspice decks run by `signoff sim`): modulator, settle, settle_fe (the drawn first stage), ota_stb, clkgen, cmp, and the
 mismatch block runs iqcap, capmm, cmpos, otaos (8 fixed seeds a corner); cubic (`make cubic`). Design
 failures met on the way, with cause and fix, are in docs/notes/; the review table is docs/review.md; the datasheet
 is docs/datasheet.md.
@@ -130,5 +137,6 @@ is docs/datasheet.md.
 ## What is not built yet
 
 The real-number SystemVerilog model and its block runs (model_sndr, model_image and the stretch rows), the
-sequencer's self-checking bench and reset test, the sequencer's OpenROAD flow, the drawn and extracted first stage,
-and the whole modulator at the slow and fast corners. Each stands in signoff/pending with its reason.
+sequencer's self-checking bench and reset test, the sequencer's OpenROAD flow, a valid settling run on the drawn first
+stage's extraction, the modulator on that extraction, and the first stage's layout beyond its first cut (unit arrays,
+shields, shorter summing-node wiring). Each stands in signoff/pending with its reason.

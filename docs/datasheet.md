@@ -1,8 +1,8 @@
-# Baciq datasheet (first cut, schematic)
+# Baciq datasheet (first cut: schematic, and the first stage drawn)
 
 Second-order complex bandpass switched-capacitor delta-sigma modulator with I/Q path swapping, IHP SG13G2, sg13_lv
-devices. Every figure below names the run that made it, its corner, and whether it comes from the schematic or the
-reference loop (Python). Nothing here is from an extracted layout yet: the first stage is not drawn.
+devices. Every figure below names the run that made it, its corner, and whether it comes from the schematic, the
+drawn first stage's extraction or the reference loop (Python).
 
 ## Function
 
@@ -30,14 +30,15 @@ reference loop (Python). Nothing here is from an extracted layout yet: the first
 ## Characteristics
 
 Conditions: 1.2 V, 27 C, tt models unless named; -6 dBFS complex tone at +4.125 MHz from 200 Ohm a side; VDD through
-the pad's 0.5 Ohm. "The CI run" is the clean-clone run of .ci/run on commit 0cfb2c7, 2026-12-20 (docs/ci-budget.md);
-every figure is of the schematic unless named.
+the pad's 0.5 Ohm. "The CI run" is the clean-clone run of .ci/run on commit 8350b1a, 2026-12-20 (docs/ci-budget.md);
+the modulator's figures are also those of signoff sim of the same deck at each corner the same day (build/w2), which
+the CI run repeats; every figure is of the schematic unless named.
 
 | figure | limit | value | source |
 |---|---|---|---|
-| in-band SNDR, 288 cycles, last 256 analysed | >= 40 dB (every corner) | not measured: tt, ss_cold, ss_hot and ff_hot stopped on ngspice 'timestep too small' after 3.135, 1.481, 1.888 and 2.135 us of 18.07 us; 48.98 dB at tt in the first cut's run with VDD through ngspice's 1e-12 Ohm floor (earlier landing) | transistor modulator, the CI run |
-| tone | -6 dBFS applied | not measured (the same stops); -8.18 dBFS in the first cut's run | same runs |
-| supply power (VDD) | <= 4.5 mW | not measured (the tt run stops before the analysed samples); about 2.9 mW summed from the block runs at tt | the CI run; ota_stb, clkgen, cmp at tt |
+| in-band SNDR, 288 cycles, last 256 analysed | >= 40 dB (every corner) | 55.16 dB tt, 51.08 dB ss_cold, 55.56 dB ss_hot, 49.72 dB ff_hot | transistor modulator, the CI run |
+| tone | -6 dBFS applied | -8.14 dBFS tt, -8.12 ss_cold, -8.14 ss_hot, -8.15 ff_hot | same runs |
+| supply power (VDD, over the analysed samples) | <= 4.5 mW | 2.88 mW at tt; 2.24 mW ss_cold, 2.38 mW ss_hot, 3.51 mW ff_hot; reference currents 11.3 uA each (tt), bias pin 3.9 uW | same runs |
 | SNDR at -6 dBFS, worst record | >= 56 dB (model) | 52.05 dB | reference loop (Python coefficient search), not the model; the model is not built |
 | maximum stable amplitude | | 0.0 dBFS | reference loop, coefficient search |
 | OTA phase margin, both phases, DM (OTA1 Phi1, OTA1 Phi2, OTA2 Phi1, OTA2 Phi2) | >= 55 deg | 63.6, 72.4, 71.2, 78.7 deg at tt; 62.2 deg at ff_hot, the worst of four corners | ota_stb with the networks as built, the CI run |
@@ -54,16 +55,23 @@ every figure is of the schematic unless named.
 | select gap (retimed selects to the phases they gate) | >= 1 ns (project's row) | 1.64 ns at tt; 1.36 ns ff_hot, the worst | clkgen, the CI run |
 | phase non-overlap | >= 1 ns (plan) | 1.26 ns at tt; 1.12 ns ff_hot; 0.97 ns at the crossed corner ss, 1.32 V, -40 C | clkgen, the CI run; make crossed (docs/notes/crossed-corners.md) |
 | clock generator current with its switch loads | | 126 uA at tt; 153 uA ff_hot | clkgen, the CI run |
+| drawn first stage: drc, lvs; wiring; area | 0 errors, match | 0 errors, match; 6,729 fF of wiring (summing nodes 251-292 fF each); 589 x 379 um | signoff/baciq_fe.toml, extracted, the CI run |
+| first-stage settling on the extraction (settle_fe) | <= 0.1% | not yet valid: 0.0096% tt, 0.655% ss_cold, 0.198% ss_hot, 0.0075% ff_hot, the OTAs' CMFB unsettled by the bench's warm-up | settle_fe, extracted, signoff run of signoff/baciq_fe.toml, 2026-12-20 |
 
 ## Curves
 
 ![Spectrum of the transistor modulator at tt](modulator_spectrum_tt.png)
+![Spectrum of the transistor modulator at its worst corner](modulator_spectrum_worst.png)
 
-The spectrum of OUTI + j OUTQ of the first cut's transistor modulator at tt (256 samples, periodic Hann window;
-VDD through ngspice's 1e-12 Ohm floor; signoff sim at tt, 2026-12-20, earlier landing; post-processed by
-python3 -m baciq.post_modulator); no whole run of the present circuit has finished yet,
-drawn by `python3 -m baciq.post_modulator` from the run's streams and copied here: the tone at +4.125 MHz (bin 66),
-noise shaped to a notch at +4 MHz, the band 3.75-4.25 MHz marked.
+The spectrum of OUTI + j OUTQ of the transistor modulator at tt and at its worst corner, ff_hot (49.72 dB) (the last 256 of
+288 samples, periodic Hann window; signoff sim of benches/modulator.sp, 2026-12-20, schematic; drawn by
+`python3 -m baciq.post_modulator` from the run's streams and copied here): the tone at +4.125 MHz (bin 66), noise
+shaped to a notch at +4 MHz, the band 3.75-4.25 MHz marked.
+
+![The drawn first stage, first cut](baciq_fe_layout.png)
+
+The first stage as drawn by layout/baciq_fe.py (`python3 layout/baciq_fe_png.py`): the input column (I above the
+centre line, Q below) beside halves A (above) and B (below).
 
 ## Capacitors (from the coefficient search)
 
@@ -72,6 +80,6 @@ C_out = C_CP 2.78 pF, C_D1 0.323 pF, C_out2 0.5 pF, C_a2 0.352 pF, C_D2 82 fF.
 
 ## Not yet characterised
 
-The whole modulator at the slow and fast corners, the real-number model and everything it measures (SNDR at the model's
-worst corner, image rejection before and after trim), the drawn and extracted first stage, the sequencer's logic
+The real-number model and everything it measures (SNDR at the model's worst corner, image rejection before and after
+trim), a valid settling run on the drawn first stage's extraction and the modulator on it, the sequencer's logic
 bench, reset test and flow. signoff/pending lists each with its reason.

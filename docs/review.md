@@ -31,10 +31,10 @@ the clean-clone run of .ci/run listed in docs/ci-budget.md.
 
 | finding | answered by | state |
 |---|---|---|
-| R1 timestep-stops | Short decks that reach a stop, one kind of device swapped at a time (docs/notes/modulator-timestep-too-small.md): no device kind removes the stops; the last accepted step before one spanned a comparator's slow regeneration from a near-zero input, which the truncation-error control did not see, since ngspice's chgtol (1e-14 C) exceeds the charge of any fF node. The deck sets chgtol = 1e-15 C with its reason; made on the way: the clock generator without poly resistors, the OTAs' Miller zero as a triode NMOS (the one stop that the rppd resistors were shown to cause), the start from uic. Rows function and function_tt. | missed: the stops are rarer and later but not gone: with VDD through the pad's 0.5 Ohm, every corner's whole run stops (tt 3.135 us, ss_cold 1.481 us, ss_hot 1.888 us, ff_hot 2.135 us of 18.07 us; the CI run); function and function_tt are pending; the next stop traced is an edge of the clock generator's end of Phi1 crossed in one step |
-| R2 run-time | The clock generator at 318 transistors (804 before; no rppd, no cap_cmim; docs/notes/clkgen-gate-delays.md), the sequencer at four flip-flops (198 transistors, 292 before), the modulator at about 1,220 PSP transistors (1,780 before); reltol 2e-3 (29% fewer iterations than 1e-3) and chgtol 1e-15 (26% more than the default); docs/notes/modulator-run-time.md. | missed: 16.4-20.4 s a cycle at the four corners in the CI run (tt 850 s for its first 50 cycles), about 80-100 CPU-minutes a whole run against 20; the clock generator at 318 transistors is met (about 300 asked); no whole run has finished to time |
-| R3 supply-reading | VDD through the pad's 0.5 Ohm (benches/modulator.sp) with 500 pF of MOS decoupling owned by the IP (spice/baciq_mod.spice); power_mw is that source's current over the analysed samples. | built, not measured: the supply and the decoupling are in; the power row is pending because the tt run stops before the analysed samples; the block runs at tt sum to about 2.9 mW |
-| R4 power-tool-row | The power row is judged as any other: the 'tool:' row is gone from signoff/pending, since the figure is now the supply's own and positive. | done: the row is pending as not measured, with no 'tool:' reason |
+| R1 timestep-stops | Short decks that reach a stop, one kind of device or setting swapped at a time, and ff_hot and tt runs logged time point by time point to their stops (docs/notes/modulator-timestep-too-small.md): every stop is the run's first failed Newton attempt, on a step of 0.2 ns or more across an edge the truncation-error control had not foreseen (the clock's rising edge taken a tenth of a 2 ns step after its breakpoint; the start of Phi1 after the clock generator's slow non-overlap ramp; a comparator regenerating from a small input); one failure ends the run because ngspice retries from the failed iterate, which the kit's OSDI transistors take as their voltages. The deck's step guard (benches/modulator.sp) holds the step under about 105 ps from 1 ns before to 4.5 ns after each clock edge. Rows function and function_tt. | met: whole runs finish at every corner, 55.16 dB tt, 51.08 dB ss_cold, 55.56 dB ss_hot, 49.72 dB ff_hot (the CI run; signoff sim at each corner, 2026-12-20; schematic) |
+| R2 run-time | The clock generator at 318 transistors (804 before; no rppd, no cap_cmim; docs/notes/clkgen-gate-delays.md), the sequencer at four flip-flops (198 transistors, 292 before), the modulator at about 1,220 PSP transistors (1,780 before); reltol 2e-3 (29% fewer iterations than 1e-3), chgtol 1e-15 (26% more than the default), the step guard (23% more); docs/notes/modulator-run-time.md. | missed: about 98-102 CPU-minutes a whole run at each corner (signoff sim, eight runs on the eight cores, 2026-12-20), against 20; the clock generator at 318 transistors is met (about 300 asked); listed (case-modulator-cpu) |
+| R3 supply-reading | VDD through the pad's 0.5 Ohm (benches/modulator.sp) with 500 pF of MOS decoupling owned by the IP (spice/baciq_mod.spice); power_mw is that source's current over the analysed samples. | met: 2.88 mW at tt (2.24-3.51 mW over the corners), against 4.5 mW; the block runs at tt summed to about 2.9 mW (the CI run; schematic) |
+| R4 power-tool-row | The power row is judged as any other: no 'tool:' row for it in signoff/pending, since the figure is the supply's own and positive. | done: power met at tt, no 'tool:' reason |
 | R5 solver-tolerance | `make modulator-reltol` runs the deck at tt with reltol 1e-4 in place of its 2e-3 (build/modulator_reltol). | pending: not run yet (about three times the deck's CPU time, several hours on one thread); the deck's tolerance stands unchecked against it |
 | R6 no-mismatch | Benches iqcap, capmm, cmpos, otaos with the kit's mismatch libraries, 8 fixed seeds at each corner, every unit its own instance (docs/notes/mismatch-draws.md); rows trim_cover (at least one trim step to spare) and cmp_offset (within 10 mV: python3 -m baciq.offset_budget, the swapped loop with comparator offsets added: +-10 mV keeps the worst record within 1 dB, 15 mV costs 1.6 dB), stretch rows printing the capacitor pairs' and OTA1's figures for the model. | met: trim_cover 7 steps to spare in all 32 samples (code 8 best in each); cmp_offset 5.97 mV worst (ff_hot) after the comparator's redesign, where the first comparator reached 26.4 mV; the CI run (8 samples a corner) |
 | R7 drawn-block-sign-off | layout/baciq_fe.py draws the first stage with the kit's PCells and plain shapes (`make layout`; docs/baciq_fe_layout.png, docs/notes/layout-fe-first-cut.md); signoff/baciq_fe.toml (kind analog, the locked baciq_fe.limits.toml included) holds its drc, lvs and pex, the layout fault tests/faults/fe_missing_cap_via.patch (caught by lvs) and its one row, settle_fe on the extraction (benches/settle_fe.sp); layout/crossing_check.py traces the I and Q input nets on the GDS and finds no overlap, and tests/test_layout_crossing.py plants a crossing that it catches. | partly met: drc clean, lvs matched, pex run, fault caught, no crossing (signoff run of signoff/baciq_fe.toml, 2026-12-20); missed: settle_fe is not yet a valid measurement (its warm-up leaves the CMFB unsettled; 0.655% at ss_cold), the first cut's capacitors are whole devices (common centroid only along a row), no shields, 251-292 fF of wiring on the summing nodes and a 36-39 fF P/N difference on the input plates, and baciq_fe is not yet a cell of signoff/baciq.toml, so the modulator has not run on the extraction (signoff/pending: baciq_fe:spec:settle_fe, fe-layout) |

@@ -43,10 +43,15 @@ thread, schematic; the machine shared with other runs, so seconds compare only w
 - Not taken: trtol 20 (fewer points, as many iterations), bypass (no effect on these devices), abstol 1e-9 (no
   gain), Sparse in place of KLU (2.7 times the transient's CPU time, 37 s of factorisation where KLU takes 1.8).
 
-No whole run of the present circuit has finished (each corner stops part-way: docs/notes/modulator-timestep-too-small.md).
-In a clean-clone CI run on commit 0cfb2c7 (docs/ci-budget.md) the runs took 16.4-20.4 s a cycle before their stops
-(tt: 850 s for its first 50 cycles), about 80-100 CPU-minutes for the 289 cycles, against the plan's 20 a corner.
-What still costs: device evaluation (about 90% of the time; each PSP evaluation about 8 us), about 1,000 Newton
-iterations a cycle, most of them in the 4 ns after each clock edge, where the comparators regenerate and the phase
-sequence steps; the switches (half of the analog transistors, kept as transmission gates as the specification asks)
-and the trim arrays' static switches are evaluated at every iteration like the rest.
+## Third cut: whole runs, with the step guard (2026-12-20)
+
+The deck's step guard (docs/notes/modulator-timestep-too-small.md) holds the step under about 105 ps in the windows
+from 1 ns before to 4.5 ns after each clock edge: over the first 150 ns at tt it took 23% more Newton iterations than
+the deck without it (4,055 against 3,294; a 3 GHz guard 41%, a 1.5 GHz one 15%). Whole runs now finish: signoff sim
+at the four corners, side by side on the eight-core machine with four other long runs, took 6,295-6,519 s of wall
+time each, about 98-102 CPU-minutes (read from ps during the runs), against the plan's 20 a corner: missed
+(case-modulator-cpu in signoff/pending). What still costs: device evaluation (about 90% of the time), about 1,000
+Newton iterations a cycle, most of them in the windows after each clock edge, where the comparators regenerate and
+the phase sequence steps; the switches (half of the analog transistors, kept as transmission gates as the
+specification asks) and the trim arrays' static switches are evaluated at every iteration like the rest. ngspice
+evaluates every OSDI device at every iteration (no bypass).
