@@ -40,7 +40,7 @@ the clean-clone run of .ci/run listed in docs/ci-budget.md.
 | R7 drawn-block-sign-off | layout/baciq_fe.py draws the first stage with the kit's PCells and plain shapes (`make layout`; docs/baciq_fe_layout.png, docs/notes/layout-fe-first-cut.md); signoff/baciq_fe.toml (kind analog, the locked baciq_fe.limits.toml included) holds its drc, lvs and pex, the layout fault tests/faults/fe_missing_cap_via.patch (caught by lvs) and its one row, settle_fe on the extraction (benches/settle_fe.sp); layout/crossing_check.py traces the I and Q input nets on the GDS and finds no overlap, and tests/test_layout_crossing.py plants a crossing that it catches. | partly met: drc clean, lvs matched, pex run, fault caught, no crossing (signoff run of signoff/baciq_fe.toml, 2026-12-20); missed: settle_fe is not yet a valid measurement (its warm-up leaves the CMFB unsettled; 0.655% at ss_cold), the first cut's capacitors are whole devices (common centroid only along a row), no shields, 251-292 fF of wiring on the summing nodes and a 36-39 fF P/N difference on the input plates, and baciq_fe is not yet a cell of signoff/baciq.toml, so the modulator has not run on the extraction (signoff/pending: baciq_fe:spec:settle_fe, fe-layout) |
 | R8 model-sndr-limit | The coefficient search is the first recorded attempt (52.05 dB, reference loop). | pending: the model is not built |
 | R9 model-fault-target | | pending: the model and its fault are not built |
-| R10 cpu-budget | docs/ci-budget.md lists every run of the CI run's `signoff run` with its CPU-minutes (python3 -m baciq.cpu_table); the cubic bench left the configuration for `make cubic`; settle is one run at a 250 ps maximum step (R11), ota_stb six sweeps (docs/notes/ota-stb-run-time.md), clkgen four samples at a 1 ns maximum step. | missed for now: docs/ci-budget.md sums the CI run's runs; the modulator's four runs stop early there, so the sum is not that of a whole sign-off; four whole modulator runs at about 80-100 CPU-minutes each would alone take about 320-390, against the budget of 200 |
+| R10 cpu-budget | docs/ci-budget.md lists every run of the CI run's `signoff run` of both configurations with its minutes (python3 -m baciq.cpu_table); the cubic bench left the configuration for `make cubic`; settle is one run at a 250 ps maximum step (R11), ota_stb six sweeps (docs/notes/ota-stb-run-time.md), clkgen four samples at a 1 ns maximum step. | missed: in the CI run the four whole modulator runs took 100-102 minutes each, everything else of signoff/baciq.toml 45.4 and the drawn first stage's configuration 24.1: 471 in all against 200; the modulator alone is past it (case-modulator-cpu in signoff/pending) |
 | R11 settle-cost | benches/settle.sp: one transient with each step's Phi2 stretched, an explicit 250 ps maximum step (docs/notes/settle-one-run.md). | met: about 1 CPU-minute a corner (signoff sim settle, 2026-12-20; the CI run's figures in docs/ci-budget.md), against 3 |
 | R12 trim-search | | pending: the model's trim search is not built; the iqcap bench prints the best code of every mismatch sample from the signed error |
 | R13 image-blind-to-layout | | pending: the first stage is drawn (first cut), but the model that would take each input path's charge gain from its extraction is not built; the iqcap bench measures each input path through its real switches and trim array on the schematic |
