@@ -6,7 +6,7 @@ LEAVES := baciq_ota1 baciq_ota2 baciq_cmp baciq_tg baciq_bias baciq_clkgen baciq
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(LEAVES))
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists seq test pytest signoff modulator modulator-reltol cubic crossed clean
+.PHONY: all netlists seq test pytest signoff modulator modulator-reltol cubic crossed clean flow logic
 all: netlists seq layout
 
 netlists: $(NETLISTS)
@@ -25,6 +25,15 @@ build/seq/baciq_seq.spice: rtl/baciq_seq.sv flow/synth.tcl flow/netlist_spice.py
 	@mkdir -p build/seq
 	SG13G2_LIB=$(SG13G2_LIB) TMPDIR=/tmp yosys -q -l build/seq/yosys.log -c flow/synth.tcl
 	python3 flow/netlist_spice.py build/seq/baciq_seq.json $(KIT_CELLS) $@
+
+# The sequencer through the kit's stock OpenROAD flow into build/flow (flow/run_flow.sh), and its figures; the
+# sequencer's reset test and logic bench around the model, RTL and cell netlist (benches/logic/). signoff's flow
+# and logic benches run the same commands.
+flow:
+	python3 -m baciq.flow_report --run build/flow
+
+logic: seq
+	python3 -m baciq.logic_bench --work build/logic
 
 # The README's test command: the Python tests, then the whole sign-off (its last line is the verdict).
 test: all pytest signoff
@@ -254,3 +263,73 @@ layout: netlists
 	$(PYTHON_EXE) layout/baciq_fe.py build/gds/baciq_fe.gds
 	python3 layout/fe_netlist.py build/fe/baciq_fe.spice
 	$(PYTHON_EXE) layout/crossing_check.py build/gds/baciq_fe.gds
+
+# The test modes in transistors (architecture section 1; design review DR4): the modulator deck at the typical
+# corner in TEST 11 (idle channel: both input pairs sample VCMI, the tone source at 0) and in TEST 01 and 10 (roles
+# frozen, each half the low-pass prototype of the loop) with DC inputs of 0.1 V differential (0.25 full scale) on
+# I and on Q. Three whole runs of the modulator (about 100 CPU-minutes each, side by side): longer than CI's budget
+# allows, so a make target whose results are recorded in docs/notes/test-modes.md. The configuration under
+# build/testmodes is written here: three corners of the typical process that differ only in the deck's parameters,
+# the [library] and [spice] tables of signoff/baciq.toml, the modulator deck with python3 -m baciq.post_modes, and
+# the project's idle-channel row (the largest in-band tone at most -60 dBFS: 54 dB under the -6 dBFS tone, about
+# the whole in-band error of the normal run at tt; the model's idle channel, ideal or with the comparator offsets
+# that the mismatch runs allow, has no in-band tone at all). python3 -m baciq.frozen_dc then reads each half's gain
+# and offset from the two frozen runs (ideal gain a1/b1 = 0.775, offset 0).
+TESTMODES_JOBS ?= 3
+define TESTMODES_HEAD
+kind = "models"
+kit = "ihp-sg13g2"
+
+[models]
+no_liberty = "an analog modulator whose figures are judged by the specification rows below, so no Liberty describes it"
+
+[[corner]]
+name = "tt_idle"
+process = "tt"
+vdd = 1.2
+temp = 27
+params = {test1v = 1.2, test0v = 1.2, acm = 0}
+
+[[corner]]
+name = "tt_frozen01"
+process = "tt"
+vdd = 1.2
+temp = 27
+params = {test1v = 0, test0v = 1.2, acm = 0, dci = 0.1, dcq = 0.1}
+
+[[corner]]
+name = "tt_frozen10"
+process = "tt"
+vdd = 1.2
+temp = 27
+params = {test1v = 1.2, test0v = 0, acm = 0, dci = 0.1, dcq = 0.1}
+
+endef
+define TESTMODES_ROWS
+[[bench]]
+name = "modes"
+deck = "benches/modulator.sp"
+post = "python3 -m baciq.post_modes"
+minutes = 200
+
+[[spec]]
+name = "idle_tone"
+figure = "modes.idle_dbfs"
+max = -60
+unit = "dBFS"
+corners = ["tt_idle"]
+reason = "the idle channel is TEST 11 alone"
+about = "Largest in-band tone, idle channel (TEST 11), transistor modulator, schematic (project's own row)"
+endef
+export TESTMODES_HEAD TESTMODES_ROWS
+.PHONY: testmodes
+testmodes: all
+	@mkdir -p build/testmodes
+	@{ echo '# Written by make testmodes: three test-mode corners, the [library] and [spice] of signoff/baciq.toml, the modulator deck.'; \
+	  printf '%s\n' "$$TESTMODES_HEAD"; \
+	  awk '/^\[/ { keep = ($$0 == "[library]" || $$0 == "[spice]") } keep' signoff/baciq.toml; \
+	  printf '%s\n' "$$TESTMODES_ROWS"; \
+	} > build/testmodes/testmodes.toml
+	signoff validate build/testmodes/testmodes.toml
+	-signoff sim build/testmodes/testmodes.toml modes --corner tt_idle,tt_frozen01,tt_frozen10 -j $(TESTMODES_JOBS) --out build/testmodes/run
+	python3 -m baciq.frozen_dc build/testmodes/run/spec/modes/tt_frozen01/post.log build/testmodes/run/spec/modes/tt_frozen10/post.log 0.25

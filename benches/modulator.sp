@@ -11,6 +11,8 @@ Baciq transistor modulator: 288 cycles at 16 MHz, coherent -6 dBFS complex tone 
 
 .param vdd=1.2
 .param tper=62.5n t0=10n ftone=4.125meg acm=0.1
+* The test modes (make testmodes) set these: the TEST word's levels, and DC differential inputs on I and Q (V)
+.param test1v=0 test0v=0 dci=0 dcq=0
 .param tstop={t0 + 289*tper}
 
 .include ../spice/baciq_mod.spice
@@ -39,21 +41,21 @@ IBIAS 0 ibias 10u
 * ---- clock: 100 ps edges, 50% at t0 + n*tper (rising) and t0 + (n + 1/2)*tper (falling), through 50 Ohm
 VCLK clksrc 0 PULSE(0 {vdd} {t0 - 50p} 100p 100p {tper/2 - 100p} {tper})
 RCLK clksrc clk 50
-* reset released in the Phi2 of sample 0; TEST = 00 (normal swapping); trim code 8
+* reset released in the Phi2 of sample 0; TEST = 00 (normal swapping) unless test1v/test0v say otherwise; trim code 8
 VRST rstsrc 0 PWL(0 0 30n 0 30.1n {vdd})
 RRST rstsrc rstn 1k
-VT1 test1 0 0
-VT0 test0 0 0
+VT1 test1 0 {test1v}
+VT0 test0 0 {test0v}
 VTR3 trim3 0 {vdd}
 VTR2 trim2 0 0
 VTR1 trim1 0 0
 VTR0 trim0 0 0
 
 * ---- the complex input tone through 200 Ohm a side
-VIP iipsrc 0 SIN(0.2 {acm} {ftone} 0 0 90)
-VIN iinsrc 0 SIN(0.2 {-acm} {ftone} 0 0 90)
-VQP iqpsrc 0 SIN(0.2 {acm} {ftone} 0 0 0)
-VQN iqnsrc 0 SIN(0.2 {-acm} {ftone} 0 0 0)
+VIP iipsrc 0 SIN({0.2 + dci/2} {acm} {ftone} 0 0 90)
+VIN iinsrc 0 SIN({0.2 - dci/2} {-acm} {ftone} 0 0 90)
+VQP iqpsrc 0 SIN({0.2 + dcq/2} {acm} {ftone} 0 0 0)
+VQN iqnsrc 0 SIN({0.2 - dcq/2} {-acm} {ftone} 0 0 0)
 RIP iipsrc inip 200
 RIN iinsrc inin 200
 RQP iqpsrc inqp 200

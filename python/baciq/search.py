@@ -76,8 +76,14 @@ def load_result(path=RESULT):
         return tomllib.load(f)
 
 
+NOISE_DB = None                        # --noise-db: a measured in-band noise in place of the budget (None: budget)
+
+
 def noise_db(a1):
-    """In-band input-referred noise under the -6 dBFS tone (dB): the section-5 budget, an estimate."""
+    """In-band input-referred noise under the -6 dBFS tone (dB): the section-5 budget, an estimate; or the figure
+    given with --noise-db (NOISE_DB)."""
+    if NOISE_DB is not None:
+        return NOISE_DB
     return KTC_DB - 10 * math.log10(sum(NOISE_TERMS.values()) + 1 / a1)
 
 
@@ -120,9 +126,11 @@ def _coefficient_rows(points, corners):
     return c.reshape(-1, 4)
 
 
-def run_records(coef, u, clip=CLIP, states=False, chunk=816):
+def run_records(coef, u, clip=None, states=False, chunk=816):
     """Run every (coefficient row, input row) pair: coef (P, 4), u (R, n). Returns v of shape (P, R, n), or
-    with states=True the peaks and 99.9th percentiles of |Re x1| and |Re x2| too (each (P, R))."""
+    with states=True the peaks and 99.9th percentiles of |Re x1| and |Re x2| too (each (P, R)). clip: the OTA
+    output range (full-scale units; None: CLIP, which --clip sets)."""
+    clip = CLIP if clip is None else clip
     p, r = len(coef), len(u)
     c = np.repeat(coef, r, axis=0)
     idx = np.tile(np.arange(r), p)
@@ -386,7 +394,17 @@ def main(argv=None):
     ap.add_argument("--out", default=RESULT, help="result file (default: python/baciq/coefficients.toml)")
     ap.add_argument("--quick", action="store_true", help="a 3 x 2 grid, to check the command; writes nothing "
                     "unless --out is given")
+    ap.add_argument("--clip", type=float, help="both states' OTA output range, full-scale units (default 1.0)")
+    ap.add_argument("--noise-db", type=float, help="in-band input-referred noise under the -6 dBFS tone, dB, in "
+                    "place of the section-5 budget (e.g. the model's block-run estimate)")
     args = ap.parse_args(argv)
+    global CLIP, NOISE_DB
+    if args.clip is not None:
+        if not 0 < args.clip < 10:
+            ap.error("--clip must be a range in full-scale units")
+        CLIP = args.clip
+    if args.noise_db is not None:
+        NOISE_DB = args.noise_db
     log = lambda s: print(s, flush=True)     # noqa: E731
     t0 = time.time()
     if args.quick:
