@@ -333,3 +333,12 @@ testmodes: all
 	signoff validate build/testmodes/testmodes.toml
 	-signoff sim build/testmodes/testmodes.toml modes --corner tt_idle,tt_frozen01,tt_frozen10 -j $(TESTMODES_JOBS) --out build/testmodes/run
 	python3 -m baciq.frozen_dc build/testmodes/run/spec/modes/tt_frozen01/post.log build/testmodes/run/spec/modes/tt_frozen10/post.log 0.25
+
+# The datasheet's model curves (python3 -m baciq.model_curves): the model bench at the typical corner, nominal and
+# two mismatch samples, then, with the block-run parameters of sample 1, SNDR against input amplitude and image
+# rejection against the trim code; the PNGs are copied to docs/ (generated here, committed with this generator).
+.PHONY: model-curves
+model-curves: all
+	signoff sim signoff/baciq.toml model --corner tt --samples 2 --out build/model_curves/run
+	python3 -m baciq.model_curves build/model_curves/run/spec/model/tt_sample_1/model_params.txt build/model_curves
+	cp build/model_curves/model_sndr_amplitude.png build/model_curves/model_image_code.png docs/

@@ -2,7 +2,7 @@
 * input capacitors, trim arrays and input multiplexer) as one instance, with its real loads and sources. The cell is
 * supplied by signoff (its extracted netlist under kind analog); this file instantiates it by name and holds no copy
 * of it or of its children. Parameters: tx stretches the two Phi2 of the steps, nw is the number of warm-up periods.
-* The including deck gives the .ic and the .control.
+* The including deck gives the start (the operating point's pins) and the .control.
 
 .param vdd=1.2
 .param tx=0 nw=3
@@ -76,14 +76,19 @@ RINQN inqnsrc inqn 200
 * the odd ones (nw odd). In the last period's Phi2 C1 joins fresh while DX (crossed DAC, -b1) and the input
 * capacitors' charge of the held input set x = -(x_max - b1); C2 is reset from there until sample 0's break. DS and
 * X off. npair counts the warm-up periods' pairs.
+* Period 0 starts in Phi1: P1 and P1E are on from t = 0 (the head of each PWL below holds them on and ramps off
+* while the pulse train's first edge ramps on, so that their sum stays at VDD), because the run's operating point
+* is taken at t = 0 (settle_fe.sp): in Phi1 every sampling capacitor has both plates on driven nets (input plates
+* on VCMI, summing-side plates on VCMX, DAC plates on the references, stage 2's capacitors on the outputs and VCMX,
+* C1 on its reset nets) and each CMFB's sampling capacitor lies across its storing one; C2 holds, as in the loop.
 VP1W wp1 wp1s PULSE(0 {vdd} {tp1on} {e} {e} {tp1off-tp1on-e} {tper} {nw})
-VP1 wp1s 0 PWL(0 0 {a0} 0 {a0+e} {vdd} {b0} {vdd} {b0+e} 0 {a1} 0 {a1+e} {vdd} {b1} {vdd} {b1+e} 0)
+VP1 wp1s 0 PWL(0 {vdd} {tp1on} {vdd} {tp1on+e} 0 {a0} 0 {a0+e} {vdd} {b0} {vdd} {b0+e} 0 {a1} 0 {a1+e} {vdd} {b1} {vdd} {b1+e} 0)
 VP1BW wp1b wp1bs PULSE(0 {-vdd} {tp1on} {e} {e} {tp1off-tp1on-e} {tper} {nw})
-VP1B wp1bs 0 PWL(0 {vdd} {a0} {vdd} {a0+e} 0 {b0} 0 {b0+e} {vdd} {a1} {vdd} {a1+e} 0 {b1} 0 {b1+e} {vdd})
+VP1B wp1bs 0 PWL(0 0 {tp1on} 0 {tp1on+e} {vdd} {a0} {vdd} {a0+e} 0 {b0} 0 {b0+e} {vdd} {a1} {vdd} {a1+e} 0 {b1} 0 {b1+e} {vdd})
 VP1EW wp1e wp1es PULSE(0 {vdd} {tp1on} {e} {e} {tp1eoff-tp1on-e} {tper} {nw})
-VP1E wp1es 0 PWL(0 0 {a0} 0 {a0+e} {vdd} {e0} {vdd} {e0+e} 0 {a1} 0 {a1+e} {vdd} {e1} {vdd} {e1+e} 0)
+VP1E wp1es 0 PWL(0 {vdd} {tp1on} {vdd} {tp1on+e} 0 {a0} 0 {a0+e} {vdd} {e0} {vdd} {e0+e} 0 {a1} 0 {a1+e} {vdd} {e1} {vdd} {e1+e} 0)
 VP1EBW wp1eb wp1ebs PULSE(0 {-vdd} {tp1on} {e} {e} {tp1eoff-tp1on-e} {tper} {nw})
-VP1EB wp1ebs 0 PWL(0 {vdd} {a0} {vdd} {a0+e} 0 {e0} 0 {e0+e} {vdd} {a1} {vdd} {a1+e} 0 {e1} 0 {e1+e} {vdd})
+VP1EB wp1ebs 0 PWL(0 0 {tp1on} 0 {tp1on+e} {vdd} {a0} {vdd} {a0+e} 0 {e0} 0 {e0+e} {vdd} {a1} {vdd} {a1+e} 0 {e1} 0 {e1+e} {vdd})
 VP2W wp2 wp2s PULSE(0 {vdd} {tp2on} {e} {e} {tp2off-tp2on-e} {tper} {nw})
 VP2 wp2s 0 PWL(0 0 {c0} 0 {c0+e} {vdd} {d0} {vdd} {d0+e} 0 {c1} 0 {c1+e} {vdd} {d1} {vdd} {d1+e} 0)
 VP2BW wp2b wp2bs PULSE(0 {-vdd} {tp2on} {e} {e} {tp2off-tp2on-e} {tper} {nw})

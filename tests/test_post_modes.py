@@ -96,3 +96,14 @@ def test_ideal_swapped_loop_reads_back_its_gain():
     assert g_a == pytest.approx(p["a1"] / p["b1"], rel=0.03)
     assert g_b == pytest.approx(p["a1"] / p["b1"], rel=0.03)
     assert abs(o_a) < 0.01 and abs(o_b) < 0.01
+
+
+def test_model_curves_reads_a_params_file_strictly(tmp_path):
+    from baciq import model_curves
+    f = tmp_path / "p.txt"
+    f.write_text("cin_i 5.0322e-13\nvref 0.4\n")
+    assert model_curves.read_params(f) == {"cin_i": 5.0322e-13, "vref": 0.4}
+    for bad in ("cin_i 5.0e-13x\n", "cin_i\n", "cin_i 1\ncin_i 2\n", ""):
+        f.write_text(bad)
+        with pytest.raises(ValueError):
+            model_curves.read_params(f)

@@ -2,9 +2,9 @@
 
 At its corner and mismatch sample (signoff sets SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_CORNER,
 SIGNOFF_SEED), it
-  1. runs the block runs (python3 -m baciq.model_blocks: OTA gain, output range and settling, every capacitor of
-     both halves, the input paths' charge gain at every trim code, OTA1's and the comparators' offsets, the noise
-     estimate from .noise and the first stage's cubic error), which write model_params.txt;
+  1. runs the block runs (baciq.model_blocks: OTA gain, output range and settling, every capacitor of both halves,
+     the input paths' charge gain at every trim code, OTA1's and the comparators' offsets, the noise estimate from
+     .noise and the first stage's cubic error) and writes their figures to model_params.txt in its run folder;
   2. runs the real-number SystemVerilog model (model/baciq_model.sv: the analog model closed by the project's own
      sequencer, rtl/baciq_seq.sv) with those parameters (python3 -m baciq.model_sim drives Icarus);
   3. measures, in Python (spectrum.py, image.py), and prints:
@@ -117,6 +117,7 @@ def _figures(env):
         if not env.get(name) or not os.path.isfile(env[name]):
             raise post.PostError(f"{name} is not set or names no file: the block runs can't be simulated")
     params = model_blocks.block_params(Path(env["SIGNOFF_HEADER"]), Path(env["SIGNOFF_NETLIST"]), folder)
+    model_blocks.write_params(params, folder / "model_params.txt")
     model = Model(params, folder / "model")
     worst, (k, ph), tone_level = sndr_figures(model)
     untrimmed, code, trimmed, leaks = image_figures(model)

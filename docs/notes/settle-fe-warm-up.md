@@ -102,3 +102,67 @@ budget; otherwise the budget does not hold the tens of periods that the CMFBs ne
 at every corner mixes the block's settling with OTAs that are still finding their common modes, and whether the
 drawn block meets 0.1% (summing nodes' 251-292 fF of wiring, the input plates' 36-39 fF P/N difference) is not
 known.
+
+## The start from an operating point (2026-12-20, later)
+
+**Changed** (benches/settle_fe.sp, benches/fe1.inc). The run no longer uses uic and has no .ic. Period 0 now starts
+in Phi1 (P1 and P1E on from t = 0), and the transient starts from an operating point at t = 0, where every MIM
+gets its charge (in a DC operating point the cap_cmim's inner node follows its plate). In Phi1 the only nodes that
+nothing drives are those that capacitors and gates alone hold: the four summing nodes and each OTA's CMFB control
+nodes VC and VC1. Behavioural conductances (1 mS), released over the first 0.1 ns, pin them for the operating
+point alone: summing nodes at VCMX; VC at V(out CM) + VB7 - VCMO and VC1 at V(XA/XB CM) + XR - VXR, the
+Castello CMFB's fixed point with ideal switches, solved together with the OTA's replica nets and common modes at
+each corner. The pins carry gate leakage only, so their release moves nothing. They name nets, which signoff maps to
+the extracted names (xfe.xotaa.vc becomes xfe.xotaa_vc in element lines too; checked in run.sp), never a MIM's
+inner node. A hand check that they reach the block: with one pin's node misnamed the operating point had not converged
+after 10 minutes (VC floating; stopped), where it takes 13 s.
+The drift figures now compare the ends of Phi1 of the last two warm-up periods (like states, x = 0), since the end
+of the last period's Phi2 includes the -0.137 V state step, which moves the class-A outputs' common mode by 3-6 mV
+of its own. cmfb_drift_b_mv prints half B's.
+
+**Operating point.** With 1 S pins the operating point at tt failed dynamic and true gmin stepping and needed
+source stepping (2,628 iterations, 45 CPU-seconds; the signoff sim run r1 took 196 CPU-seconds at tt). With 1 mS,
+dynamic gmin stepping finds it at all four corners: 5.0 (ff_hot) to 9.0 (tt) CPU-seconds (hand runs of the
+operating point alone, build/stl/op).
+
+**Runs** (`signoff sim signoff/baciq_fe.toml settle_fe --corner C --out build/stl/r2/C`, extracted, one thread,
+250 ps, reltol 1e-4, gear; CPU seconds of ngspice read from /proc every 2 s, so up to 2 s low):
+
+| corner | error_pct step 1, 2 (%) | tail_pct (%) | step_v (V) | cmfb_drift_mv A out, 1st stage | cmfb_drift_b_mv | error_b_pct (%) | CPU s |
+|---|---|---|---|---|---|---|---|
+| tt | 0.0354, 0.0009 | 0.0047, 0.0001 | 0.3709 | 5.1, 3.5 | 5.9, 3.6 | 0.039, 0.0008 | 153 |
+| ss_cold | 0.1433, 0.0474 | 0.0251, 0.0074 | 0.3706 | 7.0, 11.9 | 5.8, 11.8 | 0.174, 0.054 | 164 |
+| ss_hot | 0.1022, 0.0080 | 0.0230, 0.0018 | 0.3723 | 6.6, 11.3 | 5.6, 11.2 | 0.120, 0.015 | 163 |
+| ff_hot | 0.0375, 0.0216 | 0.0044, 0.0035 | 0.3709 | 15.6, 4.2 | 16.9, 4.4 | 0.048, 0.011 | 164 |
+
+Against the uic start (settle_run2 above): the common modes move 3.5-17 mV a period instead of 25-180 mV, x before
+the steps is -0.139 to -0.142 V in both halves, and error_pct at ss_cold reads 0.143% where it read 0.655%. The row
+is missed at ss_cold and ss_hot. The final deck (only comments changed since r2) at tt, build/stl/final/tt: the same
+figures, 162 CPU-seconds.
+
+**Seen: the ideal equilibrium is not the CMFB's own.** A hand run of 9 warm-up periods from the operating point
+(build/stl/h2, tt and ss_cold, all nets written) shows why the common modes still move. In the 1.65 ns between P2
+off and P1 on, each CMFB's sampling capacitor floats, and P2's switches (their channel charge, and P2B's edge
+coupled through the extracted wiring) move it: 0.1634 V becomes 0.1987 V at tt (stage 2), -0.2241 V becomes
+-0.2596 V (stage 1), 0.235 V becomes 0.265 V at ss_cold; every period, the same. The extraction also couples 5.8 fF
+from stage 2's sampling plate BA to VC1. The real fixed point therefore lies tens of millivolts from the one the
+operating point sets, and the common modes walk to it at the CMFB's own rate: the output common mode at the end of
+Phi1 at tt went 0.247, 0.246, 0.241, 0.235, 0.229, 0.225, 0.221, 0.219, 0.217 V over periods 0-8 (still 1.8 mV a
+period at period 8), at ss_cold 0.248 up to 0.275 V (period 3) and back down 3 mV a period to 0.259 V.
+
+**Sensitivity.** The deck with 1 S pins (the same operating point) and nw = 13 at ss_cold (build/stl/long, hand run,
+2026-12-20): error_pct 0.124% and 0.041% (against 0.143% and 0.047% with nw = 3), tail_pct 0.021%, step_v 0.3703 V,
+the common modes moving 1.6 and 0.1 mV over the last period (read at the end of Phi2, the old reading). At ss_hot
+(build/stl/long2, the final deck with nw = 13, hand run): error_pct 0.108% and 0.0082%, tail_pct 0.023%, step_v
+0.3719 V, cmfb_drift_mv 0.45 and 0.21, cmfb_drift_b_mv 0.59 and 0.26 (end of Phi1, the new reading: settled by the
+criterion below), against 0.102% and 0.0080% with nw = 3. So the warm-up left in the nw = 3 figure is 0.019% (high)
+at ss_cold and 0.005% (low) at ss_hot: at most about 0.002% for each mV a period. 1 mV a period (0.002%, a fiftieth
+of the limit) is the bench's criterion for a settled CMFB. Both ss corners miss 0.1% with a settled CMFB too
+(0.124%, 0.108%), so those verdicts are the block's; tail_pct (0.02% at ss_cold and ss_hot) shows x still moving
+50-100 ns after the step, a slow part of the block's own settling.
+
+**Still open.** A CMFB settled to 1 mV a period within the budget: 3 warm-up periods cost about 60 of the 153-164
+CPU-seconds, and each further pair of periods about 40. Left to try: pins whose targets include each corner's
+measured kick on the sampling capacitors (a short first transient through one P2-P1 gap, then alterparam, reset
+and the operating point again); that leaves the smaller parts (the extracted coupling into VC1, the drift of the
+first stage's common mode within Phi1) to the warm-up.
