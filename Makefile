@@ -342,3 +342,20 @@ model-curves: all
 	signoff sim signoff/baciq.toml model --corner tt --samples 2 --out build/model_curves/run
 	python3 -m baciq.model_curves build/model_curves/run/spec/model/tt_sample_1/model_params.txt build/model_curves
 	cp build/model_curves/model_sndr_amplitude.png build/model_curves/model_image_code.png docs/
+
+# The datasheet's settling curve: benches/settle.sp at tt (schematic) with one line added that writes the stage-1
+# output (wrdata settle_step.txt xd), run by signoff sim on a configuration written here (the [library] and [spice]
+# of signoff/baciq.toml and that deck), then drawn by python3 -m baciq.settle_curve into docs/settle_step.png.
+.PHONY: settle-curve
+settle-curve: netlists
+	@mkdir -p build/settle_curve
+	@grep -q '^let xd = v(op) - v(on)$$' benches/settle.sp || { echo "benches/settle.sp has no 'let xd' line"; exit 1; }
+	sed -e 's#^\.include stage1\.inc#.include ../../benches/stage1.inc#' \
+	    -e 's#^let xd = v(op) - v(on)$$#&\nwrdata settle_step.txt xd#' benches/settle.sp > build/settle_curve/settle_curve.sp
+	@{ echo '# Written by make settle-curve from signoff/baciq.toml: its [library] and [spice], and the settle deck with a wrdata line.'; \
+	  echo 'include = "signoff/baciq.limits.toml"'; echo; \
+	  awk '/^\[/ { keep = ($$0 == "[library]" || $$0 == "[spice]") } keep' signoff/baciq.toml; \
+	  printf '[[bench]]\nname = "settle_curve"\ndeck = "build/settle_curve/settle_curve.sp"\n'; \
+	} > build/settle_curve/settle_curve.toml
+	signoff sim build/settle_curve/settle_curve.toml settle_curve --corner tt --out build/settle_curve/run
+	python3 -m baciq.settle_curve build/settle_curve/run/spec/settle_curve/tt/settle_step.txt docs/settle_step.png

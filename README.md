@@ -20,12 +20,14 @@ IBIAS -> BIAS (wide-swing cascoded mirrors) -> four OTAs;   VREFP VREFN VCMI VCM
 ## Results
 
 Figures of the schematic (transistor runs, one ngspice thread each), of the drawn first stage's extraction where
-named, and of the reference loop (Python). "The CI run" is a run of .ci/run on a clean clone of commit 8350b1a beside
-the shared folder, with an empty HOME, on 2026-12-20 (`signoff run` of signoff/baciq.toml, every bench at tt,
-ss_cold, ss_hot and ff_hot, 8 mismatch samples where a row asks, and the planted fault; and of signoff/baciq_fe.toml,
-the drawn first stage); docs/ci-budget.md lists its runs and their CPU time. The modulator's figures are also those
-of `signoff sim` of the same deck at each corner on the same day (build/w2, run side by side), which the CI run
-repeats. signoff/pending lists every row not met or not built; docs/datasheet.md has the full table.
+named, of the real-number model, and of the reference loop (Python). "The CI run" is a run of .ci/run on a clean
+clone beside the shared folder, with an empty HOME (`signoff run` of signoff/baciq.toml, every bench at tt,
+ss_cold, ss_hot and ff_hot, 8 mismatch samples where a row asks, and the planted faults; and of
+signoff/baciq_fe.toml, the drawn first stage); docs/ci-budget.md names the commit, lists its runs and their CPU time
+and gives the whole run's time. The modulator's figures are also those of `signoff sim` of the same deck at each
+corner (build/w2, 2026-12-20), and the model's those of `signoff sim` of the model bench at the four corners with 8
+samples (2026-12-20), which the CI run repeats. signoff/pending lists every row not met or not built;
+docs/datasheet.md has the full table.
 
 | figure | limit | value | run, corner, source |
 |---|---|---|---|
@@ -35,7 +37,7 @@ repeats. signoff/pending lists every row not met or not built; docs/datasheet.md
 | modulator SNDR at every corner (function) | >= 40 dB | 55.16 dB tt, 51.08 dB ss_cold, 55.56 dB ss_hot, 49.72 dB ff_hot | modulator, schematic, same runs |
 | modulator run time, one thread | <= 20 CPU-minutes a corner (plan) | about 98-102 CPU-minutes a whole run (105-109 minutes of wall time, eight runs on the eight cores; the step guard takes about 23% more Newton iterations) | signoff sim at the four corners, 2026-12-20 (docs/notes/modulator-run-time.md); missed |
 | drawn first stage: drc, lvs, pex; area | 0 errors, match | 0 errors, match, 6,729 fF of wiring; 589 x 379 um (223,255 um2) | signoff/baciq_fe.toml, extracted, the CI run |
-| first-stage settling on the extraction (project's row settle_fe) | <= 0.1% | not yet a valid measurement: 0.0096% tt, 0.655% ss_cold, with the bench's warm-up leaving the OTAs' CMFB unsettled | settle_fe, extracted, signoff run of signoff/baciq_fe.toml, 2026-12-20; pending |
+| first-stage settling on the extraction (settle_fe) | <= 0.1% | 0.035% tt, 0.143% ss_cold, 0.102% ss_hot, 0.038% ff_hot: missed at ss_cold and ss_hot (also with the CMFB settled over 13 periods: 0.124%, 0.108%); the summing nodes' 251-292 fF of extracted wiring against 20 fF estimated | settle_fe, extracted, signoff sim at each corner, 2026-12-20 (docs/notes/settle-fe-warm-up.md); pending |
 | OTA phase margin, DM, both phases (ota_pm) | >= 55 deg | 63.6 deg at tt; 62.2 deg at ff_hot, the worst of four corners (OTA1 in Phi1); 56.3 deg at the worst crossed corner (ss, 1.08 V, 85 C, bcs passives) | ota_stb, schematic, the CI run; make crossed (docs/notes/crossed-corners.md, before the OTAs' triode Miller zero) |
 | OTA phase margin, CM (ota_cm_pm) | >= 55 deg | 99.6 deg at tt; 96.3 deg at ss_cold, the worst | ota_stb, the CI run |
 | first-stage settling, sigma = -1 step (settling) | <= 0.1% extracted | 0.014% at tt; 0.035% at ff_hot, the worst of four corners | settle, schematic, the CI run; not extracted |
@@ -43,8 +45,16 @@ repeats. signoff/pending lists every row not met or not built; docs/datasheet.md
 | comparator decision at 1 mV (project's row) | <= 2 ns | 1.01 ns at tt; 1.62 ns at ss_hot, the worst | cmp, schematic, the CI run |
 | comparator offset, worst of 8 mismatch samples (project's row) | <= 10 mV | 5.97 mV at ff_hot; 4.2 mV at tt | cmpos, schematic, the CI run (8 samples a corner) |
 | trim steps to spare, worst of 8 samples (project's row) | >= 1 | 7 (code 8 best in every sample; pre-trim I/Q error -0.055 to +0.113%) | iqcap, schematic, the CI run |
-| first stage's cubic error, -3f product of a -6 dBFS complex tone | (none; for the model) | -125 dBc at tt (at the simulator's accuracy); -90 dBc at ss_cold, the worst of four corners | cubic, schematic (signoff sim, 2026-12-20, before this session's block changes; now `make cubic`) |
-| SNDR at -6 dBFS, worst record (model_sndr) | >= 56 dB, model | 52.05 dB | reference loop, coefficient search (Python); the model is not built |
+| first stage's cubic error, -3f product of a -6 dBFS complex tone | (none; for the model) | -125 dBc at tt (at the simulator's accuracy); -90 dBc at ss_cold, the worst of four corners | cubic, schematic (signoff sim, 2026-12-20, before the OTAs' triode Miller zero; now `make cubic`) |
+| SNDR at -6 dBFS, worst record (model_sndr) | >= 56 dB, model | 51.42 dB tt, 51.75 ss_cold, 51.32 ss_hot, 50.26 dB ff_hot (the worst); best of three recorded attempts 52.05 dB (reference loop) | model bench, nominal at each corner; missed after three attempts (docs/notes/model-sndr-search.md) |
+| image rejection after trim, worst of 8 mismatch samples (model_image) | >= 54 dB, model | 62.39 dB (ss_hot); 62.67 dB at tt; the trim search keeps code 8 in every sample | model bench, 8 samples at each corner |
+| image rejection before trim (model_image_untrimmed, stretch) | (printed) | 62.39-78.89 dB over the samples and corners (equal to the trimmed figure: code 8 is the search's choice in every sample) | same runs |
+| image rejection after trim reaches 60 dB (model_image_60, stretch) | >= 60 dB | 62.39 dB worst | same runs |
+| swapped loop's SNDR over the frozen loop's, Table 1 mismatches (model_swap_advantage, stretch) | >= 6 dB | 3.94 dB tt, 5.45 ss_cold, 4.62 ss_hot, 3.48 dB ff_hot: missed (stretch) | model bench, nominal |
+| tone, model (model_tone) and its agreement with the transistor run (goal tone_agreement_db) | <= 0.5 dB apart at tt | -8.188 dBFS against -8.135 dBFS: 0.053 dB | model bench and modulator at tt |
+| model's tone at the designed gain (project's row model_gain; its capacitor-slip fault) | -8.21 dBFS +- 0.5 dB at tt | -8.188 dBFS; half A's DAC1 side typed 16.42 um for 14.62 um reads -9.13 dBFS and is caught | model bench at tt; the fault tests/faults/model_dac1_side.patch |
+| sequencer logic bench and reset test (logic_bench, logic_reset) | 0 failures, 0 unknown outputs | 0 of 49,152 checks failed and 0 unknown outputs, on the RTL and on the cell netlist; both sequencer faults caught | logic (Icarus), the CI run |
+| sequencer through the kit's OpenROAD flow, slow and fast corners, 5% derate (flow_*) | 0 violations, slack >= 0 | 0 violations; setup slack 14.71 ns (slow), hold slack 0.206 ns (fast); 38 cells | flow (ORFS, ihp-sg13g2), the CI run |
 | comparator offset budget | | 10 mV (10 mV costs 0.6 dB of the worst record, 15 mV 1.6 dB) | python3 -m baciq.offset_budget (the swapped loop with offsets added, 12 records) |
 
 The spectrum of OUTI + j OUTQ at tt (the last 256 of 288 samples, periodic Hann window; signoff sim at tt,
@@ -58,10 +68,20 @@ Whole runs finish at every corner since the deck holds ngspice's time step short
 edge: ngspice cannot recover from one failed Newton attempt with the kit's OSDI transistors (it retries from the
 failed iterate), and the attempts that failed were steps of 0.2 ns or more across edges that its step control had
 not foreseen (docs/notes/modulator-timestep-too-small.md). The first stage is drawn as a first cut (layout/baciq_fe.py,
-docs/baciq_fe_layout.png): drc clean, lvs matched, no I input shape over a Q input shape; its settling bench on the
-extraction is not yet a valid measurement, and the modulator still runs the schematic. The crossed corners (slow at
-high supply, fast at low supply, passives against transistors) were run once for every block's short bench: no
-block failed (docs/notes/crossed-corners.md).
+docs/baciq_fe_layout.png): drc clean, lvs matched, no I input shape over a Q input shape; on its extraction the
+first integrator misses 0.1% at the two slow corners, and the modulator still runs the schematic. The crossed
+corners (slow at high supply, fast at low supply, passives against transistors) were run once for every block's
+short bench: no block failed (docs/notes/crossed-corners.md).
+
+The real-number model (model/: the swapped loop charge by charge, closed by the project's own sequencer RTL, in
+Icarus) takes its parameters from short block runs at its corner and mismatch sample (benches/model_*.sp: OTA gain,
+output range and settling, every capacitor of both halves with sizes read from the design's level files, the input
+paths at every trim code, offsets, a .noise estimate, a cubic term) and gives the Python reference loop's streams
+sample for sample with ideal parts (tests/test_model_equivalence.py). Its curves at tt (mismatch sample 1; `make
+model-curves`): SNDR against input amplitude, and image rejection against the trim code.
+
+![SNDR against input amplitude, model](docs/model_sndr_amplitude.png)
+![Image rejection against trim code, model](docs/model_image_code.png)
 
 ## Two commands
 
@@ -74,7 +94,10 @@ beside them, and leaves the spectrum as spectrum.png and spectrum.txt in build/m
 run takes about 100 CPU-minutes on one thread at tt. Other make targets: `make cubic` (the first stage's
 cubic error at four corners), `make crossed` (every block's short bench at the crossed corners),
 `make modulator-reltol` (the modulator at tt with reltol 1e-4, the check of the deck's tolerance: not run yet),
-`make layout` (the drawn first stage's GDS, its LVS schematic and the crossing check; part of `make`).
+`make layout` (the drawn first stage's GDS, its LVS schematic and the crossing check; part of `make`),
+`make testmodes` (the transistor modulator in TEST 11, 01 and 10: idle channel and each half's DC gain and offset;
+three whole runs, docs/notes/test-modes.md), `make model-curves` (the model's curves above), `make flow` (the
+sequencer through the kit's OpenROAD flow into build/flow) and `make logic` (its reset test and logic bench).
 
 `make test` is what CI calls (.ci/run). It needs `signoff`, the project's tested sign-off command, which is
 installed on the machine (`signoff help`). Only a last line of SIGNOFF PASS is signed off. Until every row is met,
@@ -82,7 +105,8 @@ installed on the machine (`signoff help`). Only a last line of SIGNOFF PASS is s
 prints. The project's limits are the specification's, locked in signoff/baciq.limits.toml (an equal copy of the
 lock, never edited).
 
-Tools used: ngspice 45, xschem, Yosys (read_slang), Python 3.11 with numpy and scipy (pytest and matplotlib for the
+Tools used: ngspice 45, xschem, Yosys (read_slang), Icarus Verilog, OpenROAD-flow-scripts ($FLOW_HOME, platform
+ihp-sg13g2), KLayout's Python module ($PYTHON_EXE), Python 3.11 with numpy and scipy (pytest and matplotlib for the
 tests and plots), and the IHP SG13G2 kit under $PDK_ROOT.
 
 ## The loop
@@ -127,16 +151,20 @@ sustained 0 dBFS tone without overload.
 | FE layout | layout/baciq_fe.py | the first stage drawn with the kit's PCells and plain shapes (first cut): half A above the centre line, half B its mirror, I inputs from the top and Q from the bottom; layout/crossing_check.py traces the input nets on the GDS and fails on any I shape over a Q shape; signoff/baciq_fe.toml signs it off (drc, lvs, pex, settle_fe on the extraction) |
 | BE | spice/baciq_be.spice | stage 2 of both halves and the comparators |
 | MOD | spice/baciq_mod.spice | the whole modulator with the ports of the architecture's section 3 (plus RSTN), and its 500 pF MOS supply decoupling |
-| SEQ | rtl/baciq_seq.sv | the swap and chop sequencer (four flip-flops), its TEST decode and the de-swap; `make seq` synthesises it with Yosys to the kit's cells (flow/synth.tcl) and writes the cell netlist as SPICE (flow/netlist_spice.py), which the modulator deck runs |
+| SEQ | rtl/baciq_seq.sv | the swap and chop sequencer (four flip-flops), its TEST decode and the de-swap; `make seq` synthesises it with Yosys to the kit's cells (flow/synth.tcl) and writes the cell netlist as SPICE (flow/netlist_spice.py), which the modulator deck runs; flow/run_flow.sh takes it through the kit's stock OpenROAD flow (flow/config.mk, flow/baciq_seq.sdc) |
+| model | model/baciq_analog.sv, baciq_model.sv, tb_model.sv | the real-number model of the analog loop (both halves and stages, the exchange, the multiplexer, the chopped DAC, finite gain, settling, output range, offsets, noise, cubic term), closed by rtl/baciq_seq.sv; python/baciq/model_sim.py runs it in Icarus, model_blocks.py takes its parameters from block runs, model_bench.py measures (SNDR, tone, image and the tester's trim search in image.py, swap advantage) |
 
 Benches (benches/, plain ngspice decks run by `signoff sim`): modulator, settle, settle_fe (the drawn first stage), ota_stb, clkgen, cmp, and the
-mismatch block runs iqcap, capmm, cmpos, otaos (8 fixed seeds a corner); cubic (`make cubic`). Design
+mismatch block runs iqcap, capmm, cmpos, otaos (8 fixed seeds a corner); cubic (`make cubic`); the model's block
+runs model_caps, model_ota, model_net, model_cmp; the sequencer's Icarus benches in benches/logic/. Design
 failures met on the way, with cause and fix, are in docs/notes/; the review table is docs/review.md; the datasheet
 is docs/datasheet.md.
 
-## What is not built yet
+## What is not met or not built yet
 
-The real-number SystemVerilog model and its block runs (model_sndr, model_image and the stretch rows), the
-sequencer's self-checking bench and reset test, the sequencer's OpenROAD flow, a valid settling run on the drawn first
-stage's extraction, the modulator on that extraction, and the first stage's layout beyond its first cut (unit arrays,
-shields, shorter summing-node wiring). Each stands in signoff/pending with its reason.
+model_sndr misses 56 dB after three recorded attempts (best 52.05 dB: this second-order one-bit loop does not reach
+it); the drawn first stage's settling misses 0.1% at ss_cold and ss_hot on its extraction; the modulator does not yet
+run on that extraction, and the first stage's layout is a first cut (whole capacitors, no shields, long summing-node
+wiring); the modulator's run time (about 100 CPU-minutes a corner) is five times its plan. Each stands in
+signoff/pending with its reason and figure, with the project's own open cases (the model's settling formula, its
+cubic term at ss_cold, the image rows' blindness to the layout, the tolerance check).

@@ -1,8 +1,9 @@
-# Baciq datasheet (first cut: schematic, and the first stage drawn)
+# Baciq datasheet (schematic, the first stage drawn and extracted, and the real-number model)
 
 Second-order complex bandpass switched-capacitor delta-sigma modulator with I/Q path swapping, IHP SG13G2, sg13_lv
 devices. Every figure below names the run that made it, its corner, and whether it comes from the schematic, the
-drawn first stage's extraction or the reference loop (Python).
+drawn first stage's extraction, the real-number model (model/, with block runs at its corner) or the reference loop
+(Python).
 
 ## Function
 
@@ -30,17 +31,26 @@ drawn first stage's extraction or the reference loop (Python).
 ## Characteristics
 
 Conditions: 1.2 V, 27 C, tt models unless named; -6 dBFS complex tone at +4.125 MHz from 200 Ohm a side; VDD through
-the pad's 0.5 Ohm. "The CI run" is the clean-clone run of .ci/run on commit 8350b1a, 2026-12-20 (docs/ci-budget.md);
-the modulator's figures are also those of signoff sim of the same deck at each corner the same day (build/w2), which
-the CI run repeats; every figure is of the schematic unless named.
+the pad's 0.5 Ohm. "The CI run" is the clean-clone run of .ci/run that docs/ci-budget.md names; the modulator's
+figures are also those of signoff sim of the same deck at each corner (build/w2, 2026-12-20), and the model's those of
+signoff sim of the model bench at the four corners with 8 mismatch samples (2026-12-20), which the CI run repeats;
+every figure is of the schematic unless named.
 
 | figure | limit | value | source |
 |---|---|---|---|
 | in-band SNDR, 288 cycles, last 256 analysed | >= 40 dB (every corner) | 55.16 dB tt, 51.08 dB ss_cold, 55.56 dB ss_hot, 49.72 dB ff_hot | transistor modulator, the CI run |
 | tone | -6 dBFS applied | -8.14 dBFS tt, -8.12 ss_cold, -8.14 ss_hot, -8.15 ff_hot | same runs |
 | supply power (VDD, over the analysed samples) | <= 4.5 mW | 2.88 mW at tt; 2.24 mW ss_cold, 2.38 mW ss_hot, 3.51 mW ff_hot; reference currents 11.3 uA each (tt), bias pin 3.9 uW | same runs |
-| SNDR at -6 dBFS, worst record | >= 56 dB (model) | 52.05 dB | reference loop (Python coefficient search), not the model; the model is not built |
-| maximum stable amplitude | | 0.0 dBFS | reference loop, coefficient search |
+| SNDR at -6 dBFS, worst of six records (tones at 4.127, 4.158 and 4.045 MHz, two phases) | >= 56 dB (model) | 51.42 dB tt, 51.75 ss_cold, 51.32 ss_hot, 50.26 dB ff_hot; missed after three recorded attempts, best 52.05 dB (reference loop) | model bench, nominal (docs/notes/model-sndr-search.md) |
+| image rejection after the tester's trim search, worst of 8 mismatch samples | >= 54 dB (model) | 62.67 dB tt, 62.92 ss_cold, 62.39 ss_hot, 63.60 dB ff_hot; code 8 chosen in every sample | model bench, 8 samples a corner |
+| image rejection before trim (code 8) | (printed) | the same figures (the search keeps code 8); 70.69 dB at tt sample 1, 35.5 dB at code 0 and 36.6 dB at code 15 | model bench; make model-curves |
+| swapped loop's SNDR over the frozen loop's under the reference's Table 1 mismatches | >= 6 dB (stretch) | 3.94 dB tt, 5.45 ss_cold, 4.62 ss_hot, 3.48 dB ff_hot: missed | model bench, nominal |
+| tone of the -6 dBFS input: model against transistors | <= 0.5 dB apart at tt | -8.188 dBFS against -8.135 dBFS (0.053 dB) | model bench and modulator at tt |
+| peak SNDR and maximum stable amplitude | | 56.1 dB at 0 dBFS; +3 dBFS overloads (32.3 dB) | model, tt sample 1, make model-curves |
+| maximum stable amplitude, reference loop | | 0.0 dBFS | reference loop, coefficient search |
+| noise referred to the input, per sample and path | (estimate) | 1.17 mV rms at tt (about 57 input kT/C units; OTA1's term about 46): 56.7 dB in band under the -6 dBFS tone | model's block runs (.noise; an estimate: ngspice has no periodic noise analysis) |
+| sequencer logic bench and reset test | 0 failures, 0 unknown outputs | 0 of 49,152 checks, 0 unknown outputs, on the RTL and on the cell netlist | logic (Icarus), the CI run |
+| sequencer after the kit's OpenROAD flow, slow and fast corners, 5% derate | 0 violations, slack >= 0 | 0 violations; setup slack 14.71 ns (slow), hold slack 0.206 ns (fast); 38 cells | flow, the CI run |
 | OTA phase margin, both phases, DM (OTA1 Phi1, OTA1 Phi2, OTA2 Phi1, OTA2 Phi2) | >= 55 deg | 63.6, 72.4, 71.2, 78.7 deg at tt; 62.2 deg at ff_hot, the worst of four corners | ota_stb with the networks as built, the CI run |
 | OTA phase margin, CM | >= 55 deg | 99.6-102.3 deg at tt; 96.3 deg at ss_cold, the worst | same run |
 | OTA1, OTA2 supply current (each) | | 825 uA, 321 uA at tt | same run |
@@ -51,12 +61,12 @@ the CI run repeats; every figure is of the schematic unless named.
 | I/Q input capacitor error before trim, 8 samples | (printed) | -0.055 to +0.113%; the best code is 8 in every sample, 7 steps to spare | iqcap, same runs |
 | trim span and step | | code 0 -3.39%, code 15 +2.97% of C_inI; 0.424% a step at code 8 | iqcap, tt, nominal |
 | capacitor pair mismatch, 8 samples (exchange, DAC, stage-2 sampling) | (for the model) | stage-1 exchange -0.052 to +0.066%; DAC1 -0.079 to +0.190%; stage-2 exchange -0.153 to +0.064%; DAC2 -0.247 to +0.478%; C_a2 -0.140 to +0.157% | capmm, same runs |
-| first stage's cubic error: the -3f product of a -6 dBFS complex tone (DC, four points) | | -125 dBc at tt, at the simulator's accuracy; -90 dBc ss_cold | cubic, signoff sim, 2026-12-20, before this session's OTA change (`make cubic`) |
+| first stage's cubic error: the -3f product of a -6 dBFS complex tone (DC, four points) | | -125 dBc at tt, at the simulator's accuracy; -90 dBc ss_cold | cubic, signoff sim, 2026-12-20, before the OTAs' triode Miller zero (`make cubic`) |
 | select gap (retimed selects to the phases they gate) | >= 1 ns (project's row) | 1.64 ns at tt; 1.36 ns ff_hot, the worst | clkgen, the CI run |
 | phase non-overlap | >= 1 ns (plan) | 1.26 ns at tt; 1.12 ns ff_hot; 0.97 ns at the crossed corner ss, 1.32 V, -40 C | clkgen, the CI run; make crossed (docs/notes/crossed-corners.md) |
 | clock generator current with its switch loads | | 126 uA at tt; 153 uA ff_hot | clkgen, the CI run |
 | drawn first stage: drc, lvs; wiring; area | 0 errors, match | 0 errors, match; 6,729 fF of wiring (summing nodes 251-292 fF each); 589 x 379 um | signoff/baciq_fe.toml, extracted, the CI run |
-| first-stage settling on the extraction (settle_fe) | <= 0.1% | not yet valid: 0.0096% tt, 0.655% ss_cold, 0.198% ss_hot, 0.0075% ff_hot, the OTAs' CMFB unsettled by the bench's warm-up | settle_fe, extracted, signoff run of signoff/baciq_fe.toml, 2026-12-20 |
+| first-stage settling on the extraction (settle_fe) | <= 0.1% | 0.035% tt, 0.143% ss_cold, 0.102% ss_hot, 0.038% ff_hot: missed at ss_cold and ss_hot (13 warm-up periods: 0.124%, 0.108%) | settle_fe, extracted, signoff sim at each corner, 2026-12-20 (docs/notes/settle-fe-warm-up.md) |
 
 ## Curves
 
@@ -68,18 +78,35 @@ The spectrum of OUTI + j OUTQ of the transistor modulator at tt and at its worst
 `python3 -m baciq.post_modulator` from the run's streams and copied here): the tone at +4.125 MHz (bin 66), noise
 shaped to a notch at +4 MHz, the band 3.75-4.25 MHz marked.
 
+![SNDR against input amplitude, model](model_sndr_amplitude.png)
+![Image rejection against trim code, model](model_image_code.png)
+
+The model at tt, mismatch sample 1 (`make model-curves`: signoff sim of the model bench, then python3 -m
+baciq.model_curves with that run's block-run parameters; drawn there and copied here): in-band SNDR of a complex tone
+at 4.127 MHz against its amplitude (8,192 samples, Hann), and image rejection against the trim code (code 8, the I
+side's tied code, is the best; each step of 0.43% moves the image by the I/Q error it adds).
+
 ![The drawn first stage, first cut](baciq_fe_layout.png)
 
 The first stage as drawn by layout/baciq_fe.py (`python3 layout/baciq_fe_png.py`): the input column (I above the
 centre line, Q below) beside halves A (above) and B (below).
 
+![The first integrator's sigma = -1 step](settle_step.png)
+
+The first integrator's hardest step (sigma = -1, from -(x_max - b1) to +x_max through the exchange switches) at tt on
+the schematic, and its error against the settled value on a log scale (`make settle-curve`: benches/settle.sp with
+one wrdata line added, signoff sim at tt, 2026-12-21, then python3 -m baciq.settle_curve, which reads 0.0141% at
+25 ns, equal to the bench's own error_pct). The extracted figures are in the table above; the extracted bench prints
+its figures only.
+
 ## Capacitors (from the coefficient search)
 
 a1 = 0.18, b1 = 0.232, a2 = 0.705, b2 = 0.327. C_in 0.5 pF (17.95 um square MIM plus the trim array at code 8),
-C_out = C_CP 2.78 pF, C_D1 0.323 pF, C_out2 0.5 pF, C_a2 0.352 pF, C_D2 82 fF.
+C_out = C_CP 2.78 pF, C_D1 0.323 pF, C_out2 0.5 pF, C_a2 0.352 pF, C_D2 82 fF. As the model's block runs measure them
+at tt: C_inI 503.2 fF, C_inQ 486.2 fF at code 0 and 518.2 fF at code 15, C_out 2,780 fF, C_D1 323.0 fF, C_out2 499.8 fF,
+C_a2 352.2 fF, C_D2 82.0 fF.
 
 ## Not yet characterised
 
-The real-number model and everything it measures (SNDR at the model's worst corner, image rejection before and after
-trim), a valid settling run on the drawn first stage's extraction and the modulator on it, the sequencer's logic
-bench, reset test and flow. signoff/pending lists each with its reason.
+The modulator on the drawn first stage's extraction; the test modes in transistors are in docs/notes/test-modes.md.
+signoff/pending lists what is unmet with its reason.
