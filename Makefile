@@ -274,8 +274,8 @@ layout: netlists
 # the project's idle-channel row (the largest in-band tone at most -60 dBFS: 54 dB under the -6 dBFS tone, about
 # the whole in-band error of the normal run at tt; the model's idle channel, ideal or with the comparator offsets
 # that the mismatch runs allow, has no in-band tone at all). python3 -m baciq.frozen_dc then reads each half's gain
-# and offset from the two frozen runs (ideal gain a1/b1 = 0.775, offset 0).
-TESTMODES_JOBS ?= 3
+# and offset from the two frozen runs (ideal gain a1/b1 = 0.775, offset 0). The idle corner runs in a signoff sim
+# of its own, since --corner holds every row to every corner it names; the frozen pair in another, beside it.
 define TESTMODES_HEAD
 kind = "models"
 kit = "ihp-sg13g2"
@@ -331,8 +331,10 @@ testmodes: all
 	  printf '%s\n' "$$TESTMODES_ROWS"; \
 	} > build/testmodes/testmodes.toml
 	signoff validate build/testmodes/testmodes.toml
-	-signoff sim build/testmodes/testmodes.toml modes --corner tt_idle,tt_frozen01,tt_frozen10 -j $(TESTMODES_JOBS) --out build/testmodes/run
-	python3 -m baciq.frozen_dc build/testmodes/run/spec/modes/tt_frozen01/post.log build/testmodes/run/spec/modes/tt_frozen10/post.log 0.25
+	signoff sim build/testmodes/testmodes.toml modes --corner tt_idle --out build/testmodes/idle & idle=$$!; \
+	signoff sim build/testmodes/testmodes.toml modes --corner tt_frozen01,tt_frozen10 -j 2 --out build/testmodes/frozen; \
+	rc=$$?; wait $$idle || rc=1; exit $$rc
+	python3 -m baciq.frozen_dc build/testmodes/frozen/spec/modes/tt_frozen01/post.log build/testmodes/frozen/spec/modes/tt_frozen10/post.log 0.25
 
 # The datasheet's model curves (python3 -m baciq.model_curves): the model bench at the typical corner, nominal and
 # two mismatch samples, then, with the block-run parameters of sample 1, SNDR against input amplitude and image

@@ -55,6 +55,8 @@ docs/datasheet.md has the full table.
 | model's tone at the designed gain (project's row model_gain; its capacitor-slip fault) | -8.21 dBFS +- 0.5 dB at tt | -8.188 dBFS; half A's DAC1 side typed 16.42 um for 14.62 um reads -9.13 dBFS and is caught | model bench at tt; the fault tests/faults/model_dac1_side.patch |
 | sequencer logic bench and reset test (logic_bench, logic_reset) | 0 failures, 0 unknown outputs | 0 of 49,152 checks failed and 0 unknown outputs, on the RTL and on the cell netlist; both sequencer faults caught | logic (Icarus), the CI run |
 | sequencer through the kit's OpenROAD flow, slow and fast corners, 5% derate (flow_*) | 0 violations, slack >= 0 | 0 violations; setup slack 14.71 ns (slow), hold slack 0.206 ns (fast); 38 cells | flow (ORFS, ihp-sg13g2), the CI run |
+| idle channel (TEST 11): largest in-band tone (project's row idle_tone) | <= -60 dBFS | -62.77 dBFS | make testmodes, transistor modulator, schematic, tt (docs/notes/test-modes.md) |
+| frozen roles with a DC input (TEST 01, 10): each half's gain and offset read back | gain a1/b1 = 0.775 | half A 0.781, half B 0.766; offsets 0 and 0.004 full scale | same runs |
 | comparator offset budget | | 10 mV (10 mV costs 0.6 dB of the worst record, 15 mV 1.6 dB) | python3 -m baciq.offset_budget (the swapped loop with offsets added, 12 records) |
 
 The spectrum of OUTI + j OUTQ at tt (the last 256 of 288 samples, periodic Hann window; signoff sim at tt,

@@ -49,6 +49,8 @@ every figure is of the schematic unless named.
 | peak SNDR and maximum stable amplitude | | 56.1 dB at 0 dBFS; +3 dBFS overloads (32.3 dB) | model, tt sample 1, make model-curves |
 | maximum stable amplitude, reference loop | | 0.0 dBFS | reference loop, coefficient search |
 | noise referred to the input, per sample and path | (estimate) | 1.17 mV rms at tt (about 57 input kT/C units; OTA1's term about 46): 56.7 dB in band under the -6 dBFS tone | model's block runs (.noise; an estimate: ngspice has no periodic noise analysis) |
+| idle channel (TEST 11): largest in-band tone | <= -60 dBFS (project's row) | -62.77 dBFS; stream means +0.016, +0.031 | make testmodes, transistor modulator, tt (docs/notes/test-modes.md) |
+| frozen roles (TEST 01, 10), DC input 0.25 full scale: each half's gain and offset | gain a1/b1 = 0.775 | half A 0.781, half B 0.766; offsets 0.000 and 0.004 full scale (256-sample resolution about 2%) | same runs |
 | sequencer logic bench and reset test | 0 failures, 0 unknown outputs | 0 of 49,152 checks, 0 unknown outputs, on the RTL and on the cell netlist | logic (Icarus), the CI run |
 | sequencer after the kit's OpenROAD flow, slow and fast corners, 5% derate | 0 violations, slack >= 0 | 0 violations; setup slack 14.71 ns (slow), hold slack 0.206 ns (fast); 38 cells | flow, the CI run |
 | OTA phase margin, both phases, DM (OTA1 Phi1, OTA1 Phi2, OTA2 Phi1, OTA2 Phi2) | >= 55 deg | 63.6, 72.4, 71.2, 78.7 deg at tt; 62.2 deg at ff_hot, the worst of four corners | ota_stb with the networks as built, the CI run |
@@ -108,5 +110,5 @@ C_a2 352.2 fF, C_D2 82.0 fF.
 
 ## Not yet characterised
 
-The modulator on the drawn first stage's extraction; the test modes in transistors are in docs/notes/test-modes.md.
+The modulator on the drawn first stage's extraction.
 signoff/pending lists what is unmet with its reason.

@@ -12,7 +12,7 @@ also stands in signoff/pending where it concerns a row of the specification.
 | DR1 sigma-on-every-charge | tests/test_loops.py: the swapped loop written charge by charge (input crossed for Q, sigma on the carried state, the DAC and the stage-2 sample) equals the reference loop sample for sample; the planted error (sigma only on the carried charge) does not match and puts the tone at the image. Transistor run: `make modulator` (schematic, tt), tone at +4.125 MHz. | met: in the model (tests/test_loops.py) and in the transistor modulator at tt, tone at +4.125 MHz, 48.98 dB SNDR, noise notch at +4 MHz (signoff sim of benches/modulator.sp at tt, 2026-12-20, post-processed by python3 -m baciq.post_modulator; schematic) |
 | DR2 deswap-timing | tests/test_loops.py: de-swapping with the previous sample's SEL fails; rtl/baciq_seq.sv de-swaps on CLK's falling edge with the SEL of the sample that the decision belongs to. The logic bench (benches/logic/tb_logic.sv, python3 -m baciq.logic_bench; row logic_bench) closes the sequencer (RTL and the cell netlist of `make seq`) with the model's analog part at ideal parts and checks OUTI/OUTQ against the Python reference loop's streams every sample in all four TEST codes; tests/faults/seq_deswap_inverted.patch (the de-swap's select inverted) is a planted fault that it catches. | met: 0 failures in 49,152 checks on the RTL and on the cell netlist; the fault caught with 8,708 failures (signoff sim logic, 2026-12-20; the CI run) |
 | DR3 select-retiming | benches/clkgen.sp, project row select_gap (gap_ns >= 1 ns at every corner): every select is retimed by a latch open only while the switches it gates are off. | met on the schematic of the 318-transistor clock generator: 1.64 ns at tt, 1.36 ns at ff_hot, the least of the four corners (signoff sim clkgen at the four corners, 2026-12-20, docs/notes/clkgen-gate-delays.md); 1.36 ns also the least of six crossed corners (make crossed, 2026-12-20); no overlap, float or logic error at any of them |
-| DR4 frozen-mode-controls | rtl/baciq_seq.sv: EXC toggles in every TEST code, SIGA and SIGB are separate and both 0 in 01/10; tests/test_loops.py: TEST 01 and 10 each equal the low-pass loop bit for bit and read a DC input back; the logic bench checks every select in every code every sample (tests/faults/seq_exc_frozen.patch, EXC held in 01/10, is caught). The transistor runs in 01 and 10 with a DC input: `make testmodes` (benches/modulator.sp with its TEST and DC parameters; python3 -m baciq.frozen_dc). | met in the model and the logic bench; the transistor runs: see docs/notes/test-modes.md |
+| DR4 frozen-mode-controls | rtl/baciq_seq.sv: EXC toggles in every TEST code, SIGA and SIGB are separate and both 0 in 01/10; tests/test_loops.py: TEST 01 and 10 each equal the low-pass loop bit for bit and read a DC input back; the logic bench checks every select in every code every sample (tests/faults/seq_exc_frozen.patch, EXC held in 01/10, is caught). The transistor runs in 01 and 10 with a DC input: `make testmodes` (benches/modulator.sp with its TEST and DC parameters; python3 -m baciq.frozen_dc). | met in the model, the logic bench and the transistor runs: each half's gain read back 0.781 and 0.766 against a1/b1 = 0.775, offsets 0 and 0.004 full scale (make testmodes, schematic, tt, 2026-12-21; docs/notes/test-modes.md); idle channel (TEST 11) largest in-band tone -62.8 dBFS |
 | DR5 settle-step | benches/settle.sp: one half's stage 1 with its loads, the sigma = -1 step through the exchange switches, both signs, read 25 ns after Phi2 starts against the circuit's own settled value at the end of the same, stretched Phi2 (one run, 250 ps maximum step, 24 warm-up periods so that the CMFB has settled: docs/notes/settle-one-run.md). | met on the schematic: 0.018% at tt, 0.047% at ss_hot, the worst of four corners (signoff sim settle, 2026-12-20, before the OTAs' triode Miller zero; the figures with it are in the CI run of docs/ci-budget.md); the held state before the step at ss_cold depends on the start-up (step 3% smaller to 7% larger than meant, same note); the extracted figure is pending with the drawn first stage (fe-layout) |
 | DR6 measurement-window | python/baciq/spectrum.py (periodic Hann, tone bins k-1..k+1, noise bandwidth) and tests/test_spectrum.py: a known tone within 0.1 dB, a factor of 2 and a swapped I/Q caught, a non-periodic 256-sample ideal-loop record (median over 40 phases) within 2 dB of a long record, garbled inputs fail. | met |
 | DR7 sqnr-headroom | `python3 -m baciq.search` (python/baciq/coefficients.toml): clipped states, four tone bins (one 48 kHz above 4 MHz), three phases, 16,384-sample records, the noise budget and a +-3% spread, admitting only points that convert a sustained 0 dBFS tone without overload. Best worst-record SNDR 52.05 dB at a1/b1 = 0.775, b2/(2 a2 b1) = 1 (reference loop, model arithmetic). | missed: 52.05 dB against the model row's 56 dB; first recorded attempt toward out-of-reach |
