@@ -14,7 +14,9 @@ Floorplan (architecture section 7). The centre line is y = 0.
   OTA1 with its input pair and its mirrors in ABBA order, and its own capacitors.
 Wiring: every row of devices has a channel of Metal3 tracks on each side, one track a net; Metal2 stubs join the
 device terminals to their tracks, Metal4 stubs the capacitor plates, and a Metal4 jumper joins the tracks of one net
-in two channels, at the nearest x where it meets no other Metal4 and keeps off the capacitors. The input nets of I
+in two channels, at the nearest x where it meets no other Metal4 and keeps off the capacitors. The OTAs' CMFB
+control nets (VC, VC1) run on guarded tracks at the outer edge of their channels, and their jumpers keep 2 um from
+every other net's Metal4. The input nets of I
 stay in the upper input column and those of Q in the lower one, so no I input shape crosses a Q input shape
 (layout/crossing_check.py checks this on the GDS).
 Sizes are the schematic's (spice/baciq_fe.spice, spice/baciq_stage.spice, xschem/baciq_ota1, baciq_trim,
@@ -108,6 +110,8 @@ class Channel:
         self.stubs = []       # (net, layer 'M2'|'M4', x, y_from)  global
         self.track_y = {}
         self.ext = {}         # net -> [xmin, xmax]
+        self.guards = {}      # guard net -> nets whose whole track length it runs beside
+        self.outer_first = False    # the outer edge (away from the row or capacitors) is the last track
         D.channels.append(self)
 
     def add(self, net):
@@ -116,6 +120,14 @@ class Channel:
 
     def height(self):
         return 500 + len(self.nets) * P + 300
+
+    def isolate(self, outer, guards):
+        """Move the nets of `outer` (a list, first the outermost) to the channel's outer edge, where no other net's
+        stub crosses them; `guards` maps a quiet net (supply or reference) in that list to the nets whose tracks it
+        runs the whole length of."""
+        self.nets = [n for n in self.nets if n not in outer]
+        self.nets = (list(outer) + self.nets) if self.outer_first else (self.nets + list(reversed(outer)))
+        self.guards.update(guards)
 
     def place(self, fr, y0):
         """Tracks from local y0 (nearest the row or capacitors that it serves) outward."""
@@ -150,6 +162,7 @@ class Row:
         self.name, self.items = name, items
         self.sd = Channel(name + '.sd')
         self.g = Channel(name + '.g')
+        self.g.outer_first = True     # below the row: its first track is the farthest from the gates
         self.placed = []
         x, prev = 0, None
         for it in items:
@@ -461,8 +474,19 @@ def half(fr, h):
         ('p', 1.0, 0.13, 1, n('WA'), P2B, n('VXR')), ('p', 1.0, 0.13, 1, n('WA'), P1B, n('XA')),
         ('p', 1.0, 0.13, 1, n('WB'), P2B, n('VXR')), ('p', 1.0, 0.13, 1, n('WB'), P1B, n('XB')),
     ]
+    # The CMFB control nodes VC1 (first stage) and VC (output stage) are high-impedance nets held by small MIMs
+    # (2 x 19 fF, 2 x 74 fF); a track of the CMFB's switched plates (UA, BA, WA, TA) beside them kicks them at every
+    # phase edge with a charge that follows the outputs (VC1 beside UA and BA: 0.14% settling error at ss_cold
+    # where 0.02% without it). They take the outer edge of each channel, where no other net's stub crosses them:
+    # VC1 between VDD and VSS (outermost in the S/D channel, beside VSS), VC between the supplies or VSS and the bias
+    # input IBN, never VCMO, which carries the reset switches' charge; each guard track runs the whole length of
+    # what it guards (docs/notes/layout-fe-settling.md).
+    VC1, VC = n('VC1'), n('VC')
     for name, its in (('otan' + h, with_taps(nitems)), ('otap' + h, with_taps(pitems))):
         r = Row(name, its)
+        if name.startswith('otan'):
+            r.g.isolate(['VDD', VC1, 'VSS', VC, IBN], {'VDD': [VC1], 'VSS': [VC1, VC]})
+            r.sd.isolate([VC1, 'VSS', VC, 'VDD'], {'VSS': [VC1, VC], 'VDD': [VC]})
         r.g.place(fr, y)
         y += r.g.height()
         r.draw(fr.sub(y + 700), 0)
@@ -475,6 +499,7 @@ def half(fr, h):
              Cap(5.11, 5.11, n('TB'), n('BB')), Cap(7.02, 7.02, n('VC'), ON),
              Cap(17.07, 17.07, n('XB'), n('ZB'))]
     och = Channel('otacap' + h)
+    och.outer_first = True      # below the capacitors: its first track is the farthest from their plates
     och.place(fr, y)
     # channel nets are known only after the capacitors are drawn; draw them at a provisional y, then place
     yc = y + 500 + 20 * P + 300 + 5700
@@ -482,6 +507,7 @@ def half(fr, h):
     for c in ocaps:
         c.draw(fr, x, yc, och)
         x += c.W + 3000
+    och.isolate(['VSS', VC1, 'VDD', VC, IBN], {'VSS': [VC1], 'VDD': [VC1, VC], IBN: [VC]})
     och.place(fr, y)
     assert och.height() <= 500 + 20 * P + 300, 'OTA capacitor channel too full'
     y = yc + 17070 + 2000
@@ -510,14 +536,18 @@ class Index:
             for j in range(int(y0 // g), int(y1 // g) + 1):
                 yield (i, j)
 
-    def hit(self, box, net, space=360):
+    def hit(self, box, net, space=360, quiet=(), far=2000):
+        """Whether box comes within `space` of another shape, or within `far` of another net's shape where one
+        of the two nets is in `quiet` (the guarded CMFB nets: their jumpers run apart from every other net's)."""
         x0, y0, x1, y1 = box
-        big = (x0 - space, y0 - space, x1 + space, y1 + space)
+        wide = max(space, far) if quiet else space
+        big = (x0 - wide, y0 - wide, x1 + wide, y1 + wide)
         for k in self.keys(big):
             for (a0, b0, a1, b1), n in self.b.get(k, ()):
                 if n is not None and n == net and ((a0, a1) == (x0, x1) or (b0, b1) == (y0, y1)):
                     continue     # the same net in line: it merges; beside it would leave a notch
-                if a0 - space < x1 and x0 < a1 + space and b0 - space < y1 and y0 < b1 + space:
+                sp = far if (n is not None and n != net and (n in quiet or net in quiet)) else space
+                if a0 - sp < x1 and x0 < a1 + sp and b0 - sp < y1 and y0 < b1 + sp:
                     return True
         return False
 
@@ -549,6 +579,7 @@ def route():
         for net, (a, b) in ch.ext.items():
             y = ch.track_y[net]
             m3.add((a - 200, y - TW // 2, b + 200, y + TW // 2), net)
+    quiet = {n for ch in D.channels for nets in ch.guards.values() for n in nets}
     jumpers = 0
     for net in sorted(where):
         chs = sorted(where[net], key=lambda c: c.track_y[net])
@@ -559,7 +590,7 @@ def route():
             for k in range(6000):
                 x = x0 + (k + 1) // 2 * P * (1 if k % 2 else -1)
                 jb = (x - TW // 2, y1 - 150, x + TW // 2, y2 + 150)
-                if m4.hit(jb, net):
+                if m4.hit(jb, net, quiet=quiet):
                     continue
                 ok = True
                 for c in (c1, c2):
@@ -581,6 +612,10 @@ def route():
                 y = c.track_y[net]
                 m3.add((e[0] - 200, y - TW // 2, e[1] + 200, y + TW // 2), net)
             jumpers += 1
+    for ch in D.channels:       # guard tracks: the whole length of the tracks beside them, and 1 um beyond
+        for g, nets in ch.guards.items():
+            ends = [v for n in nets for v in ch.ext.get(n, [])] + ch.ext.get(g, [])
+            ch.ext[g] = [min(ends) - 1000, max(ends) + 1000]
     for ch in D.channels:
         for net, (a, b) in ch.ext.items():
             y = ch.track_y[net]

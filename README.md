@@ -36,8 +36,8 @@ docs/datasheet.md has the full table.
 | supply power, VDD through the pad's 0.5 Ohm, analysed samples (power) | <= 4.5 mW | 2.88 mW at tt (2.24 mW ss_cold, 2.38 mW ss_hot, 3.51 mW ff_hot); references 11.3 uA each, bias pin 3.9 uW | same runs |
 | modulator SNDR at every corner (function) | >= 40 dB | 55.16 dB tt, 51.08 dB ss_cold, 55.56 dB ss_hot, 49.72 dB ff_hot | modulator, schematic, same runs |
 | modulator run time, one thread | <= 20 CPU-minutes a corner (plan) | about 98-102 CPU-minutes a whole run (105-109 minutes of wall time, eight runs on the eight cores; the step guard takes about 23% more Newton iterations) | signoff sim at the four corners, 2026-12-20 (docs/notes/modulator-run-time.md); missed |
-| drawn first stage: drc, lvs, pex; area | 0 errors, match | 0 errors, match, 6,729 fF of wiring; 589 x 379 um (223,255 um2) | signoff/baciq_fe.toml, extracted, the CI run |
-| first-stage settling on the extraction (settle_fe) | <= 0.1% | 0.035% tt, 0.143% ss_cold, 0.102% ss_hot, 0.038% ff_hot: missed at ss_cold and ss_hot (also with the CMFB settled over 13 periods: 0.124%, 0.108%); the summing nodes' 251-292 fF of extracted wiring against 20 fF estimated | settle_fe, extracted, signoff sim at each corner, 2026-12-20 (docs/notes/settle-fe-warm-up.md); pending |
+| drawn first stage: drc, lvs, pex; area | 0 errors, match | 0 errors, match; 223,962 um2 (the first cut 223,255 um2 with 6,729 fF of wiring; the CMFB guard tracks add 707 um2) | signoff/baciq_fe.toml, extracted, the CI run |
+| first-stage settling on the extraction (settle_fe) | <= 0.1% | 0.010% tt, 0.011% ss_cold, 0.012% ss_hot, 0.076% ff_hot (0.089% with the CMFB settled over 13 periods) | settle_fe, extracted, signoff sim at each corner, 2026-12-21, and the CI run (docs/notes/layout-fe-settling.md) |
 | OTA phase margin, DM, both phases (ota_pm) | >= 55 deg | 63.6 deg at tt; 62.2 deg at ff_hot, the worst of four corners (OTA1 in Phi1); 56.3 deg at the worst crossed corner (ss, 1.08 V, 85 C, bcs passives) | ota_stb, schematic, the CI run; make crossed (docs/notes/crossed-corners.md, before the OTAs' triode Miller zero) |
 | OTA phase margin, CM (ota_cm_pm) | >= 55 deg | 99.6 deg at tt; 96.3 deg at ss_cold, the worst | ota_stb, the CI run |
 | first-stage settling, sigma = -1 step (settling) | <= 0.1% extracted | 0.014% at tt; 0.035% at ff_hot, the worst of four corners | settle, schematic, the CI run; not extracted |
@@ -71,7 +71,8 @@ edge: ngspice cannot recover from one failed Newton attempt with the kit's OSDI 
 failed iterate), and the attempts that failed were steps of 0.2 ns or more across edges that its step control had
 not foreseen (docs/notes/modulator-timestep-too-small.md). The first stage is drawn as a first cut (layout/baciq_fe.py,
 docs/baciq_fe_layout.png): drc clean, lvs matched, no I input shape over a Q input shape; on its extraction the
-first integrator misses 0.1% at the two slow corners, and the modulator still runs the schematic. The crossed
+first integrator settles within 0.1% at every corner, once the CMFB control nets were guarded from the CMFBs'
+switched plates (docs/notes/layout-fe-settling.md); the modulator still runs the schematic. The crossed
 corners (slow at high supply, fast at low supply, passives against transistors) were run once for every block's
 short bench: no block failed (docs/notes/crossed-corners.md).
 
@@ -165,8 +166,7 @@ is docs/datasheet.md.
 ## What is not met or not built yet
 
 model_sndr misses 56 dB after three recorded attempts (best 52.05 dB: this second-order one-bit loop does not reach
-it); the drawn first stage's settling misses 0.1% at ss_cold and ss_hot on its extraction; the modulator does not yet
-run on that extraction, and the first stage's layout is a first cut (whole capacitors, no shields, long summing-node
+it); the modulator does not yet run on the drawn first stage's extraction, and the first stage's layout is a first cut (whole capacitors, no shields, long summing-node
 wiring); the modulator's run time (about 100 CPU-minutes a corner) is five times its plan. Each stands in
 signoff/pending with its reason and figure, with the project's own open cases (the model's settling formula, its
 cubic term at ss_cold, the image rows' blindness to the layout, the tolerance check).

@@ -67,8 +67,8 @@ every figure is of the schematic unless named.
 | select gap (retimed selects to the phases they gate) | >= 1 ns (project's row) | 1.64 ns at tt; 1.36 ns ff_hot, the worst | clkgen, the CI run |
 | phase non-overlap | >= 1 ns (plan) | 1.26 ns at tt; 1.12 ns ff_hot; 0.97 ns at the crossed corner ss, 1.32 V, -40 C | clkgen, the CI run; make crossed (docs/notes/crossed-corners.md) |
 | clock generator current with its switch loads | | 126 uA at tt; 153 uA ff_hot | clkgen, the CI run |
-| drawn first stage: drc, lvs; wiring; area | 0 errors, match | 0 errors, match; 6,729 fF of wiring (summing nodes 251-292 fF each); 589 x 379 um | signoff/baciq_fe.toml, extracted, the CI run |
-| first-stage settling on the extraction (settle_fe) | <= 0.1% | 0.035% tt, 0.143% ss_cold, 0.102% ss_hot, 0.038% ff_hot: missed at ss_cold and ss_hot (13 warm-up periods: 0.124%, 0.108%) | settle_fe, extracted, signoff sim at each corner, 2026-12-20 (docs/notes/settle-fe-warm-up.md) |
+| drawn first stage: drc, lvs; wiring; area | 0 errors, match | 0 errors, match; summing nodes 251-292 fF of wiring each; 223,962 um2 | signoff/baciq_fe.toml, extracted, the CI run |
+| first-stage settling on the extraction (settle_fe) | <= 0.1% | 0.010% tt, 0.011% ss_cold, 0.012% ss_hot, 0.076% ff_hot (0.089% with the CMFB settled over 13 periods) | settle_fe, extracted, signoff sim at each corner, 2026-12-21, and the CI run (docs/notes/layout-fe-settling.md) |
 
 ## Curves
 

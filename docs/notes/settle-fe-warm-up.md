@@ -166,3 +166,7 @@ CPU-seconds, and each further pair of periods about 40. Left to try: pins whose 
 measured kick on the sampling capacitors (a short first transient through one P2-P1 gap, then alterparam, reset
 and the operating point again); that leaves the smaller parts (the extracted coupling into VC1, the drift of the
 first stage's common mode within Phi1) to the warm-up.
+
+**Continued** in docs/notes/layout-fe-settling.md: the slow-corner misses of the operating-point start (0.143% at
+ss_cold, 0.102% at ss_hot) came from the layout, the coupling of OTA1's first-stage CMFB control net VC1 to the CMFBs'
+switched plates; with VC and VC1 guarded the bench reads 0.010-0.076% at the four corners.
