@@ -51,3 +51,20 @@ def test_missing_folder_or_no_logs_fails(tmp_path):
         ct.collect(str(tmp_path / "none"))
     with pytest.raises(ct.TableError):
         ct.collect(str(tmp_path))
+
+
+def test_command_bench_folder_read_from_its_command_log(tmp_path):
+    """A command bench's folder (command.log and command.log.cmd) is timed like a deck's; without its .cmd it fails."""
+    import os
+    from baciq import cpu_table
+    d = tmp_path / "spec" / "model" / "tt"
+    d.mkdir(parents=True)
+    (d / "command.log.cmd").write_text("python3 -m baciq.model_bench\n")
+    (d / "command.log").write_text("sndr_db = 51.4\n")
+    os.utime(d / "command.log.cmd", (1000, 1000))
+    os.utime(d / "command.log", (1037, 1037))
+    assert cpu_table.collect(str(tmp_path)) == [("spec/model/tt", 37.0)]
+    os.remove(d / "command.log.cmd")
+    import pytest
+    with pytest.raises(cpu_table.TableError):
+        cpu_table.collect(str(tmp_path))

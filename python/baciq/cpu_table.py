@@ -7,7 +7,9 @@ CPU time. The time of a run is read from its log (run.log in the run's folder) w
 time (seconds) = X" (decks that ask for `rusage`); otherwise from the folder's file times: signoff writes
 run.log.cmd as it starts the run and run.log until the run (and its post-processing) ends, so the time between their
 last writes is the run's wall time. A run folder with neither (no run.log.cmd beside a run.log without that line)
-fails the table: its time is unknown.
+fails the table: its time is unknown. A command bench's folder (the model, logic and flow benches) holds command.log
+and command.log.cmd in their place, read the same way by file times: its time spans the whole command (the flow's
+OpenROAD runs on two threads, so its CPU time is up to twice its row).
 """
 import os
 import re
@@ -22,14 +24,15 @@ class TableError(Exception):
 
 def run_seconds(path):
     """Seconds of the one ngspice run logged in path: the last 'Total elapsed time' line (a deck that runs several
-    analyses in one process prints it once, at its end), else the time from run.log.cmd's last write to run.log's."""
+    analyses in one process prints it once, at its end), else the time from the .cmd file's last write beside it
+    (run.log.cmd, or command.log.cmd for a command bench's command.log) to the log's."""
     with open(path, errors="replace") as f:
         found = ELAPSED.findall(f.read())
     if found:
         return float(found[-1])
-    cmd = os.path.join(os.path.dirname(path), "run.log.cmd")
+    cmd = path + ".cmd"
     if not os.path.exists(cmd):
-        raise TableError(f"{path}: no 'Total elapsed time' line and no run.log.cmd beside it: the time is unknown")
+        raise TableError(f"{path}: no 'Total elapsed time' line and no {os.path.basename(cmd)} beside it: the time is unknown")
     seconds = os.path.getmtime(path) - os.path.getmtime(cmd)
     if seconds < 0:
         raise TableError(f"{path}: written before its run.log.cmd: the time is unknown")
@@ -44,6 +47,8 @@ def collect(folder):
     for root, _, files in os.walk(folder):
         if "run.log" in files:
             rows.append((os.path.relpath(root, folder), run_seconds(os.path.join(root, "run.log"))))
+        elif "command.log" in files:
+            rows.append((os.path.relpath(root, folder), run_seconds(os.path.join(root, "command.log"))))
     if not rows:
         raise TableError(f"{folder}: no run.log under it")
     return sorted(rows)

@@ -23,20 +23,22 @@ Figures of the schematic (transistor runs, one ngspice thread each), of the draw
 named, of the real-number model, and of the reference loop (Python). "The CI run" is a run of .ci/run on a clean
 clone beside the shared folder, with an empty HOME (`signoff run` of signoff/baciq.toml, every bench at tt,
 ss_cold, ss_hot and ff_hot, 8 mismatch samples where a row asks, and the planted faults; and of
-signoff/baciq_fe.toml, the drawn first stage); docs/ci-budget.md names the commit, lists its runs and their CPU time
-and gives the whole run's time. The modulator's figures are also those of `signoff sim` of the same deck at each
-corner (build/w2, 2026-12-20), and the model's those of `signoff sim` of the model bench at the four corners with 8
-samples (2026-12-20), which the CI run repeats. signoff/pending lists every row not met or not built;
+signoff/baciq_fe.toml, the drawn first stage): commit 3813a4b, 2026-12-21, about 109 minutes on this project's
+eight-core machine, exit 0 (signoff/baciq.toml SIGNOFF OPEN with only model_sndr failing, signoff/baciq_fe.toml
+SIGNOFF PASS); the four whole modulator runs took 98.3 (ss_cold), 100.1 (ff_hot), 100.4 (tt) and 101.7 (ss_hot)
+CPU-minutes, and the whole sign-off 485 CPU-minutes (docs/ci-budget.md lists every run). The model's figures are
+also those of `signoff sim` of the model bench at the four corners with 8 samples (2026-12-20), which the CI run
+repeats. signoff/pending lists every row not met or not built;
 docs/datasheet.md has the full table.
 
 | figure | limit | value | run, corner, source |
 |---|---|---|---|
-| transistor modulator SNDR, -6 dBFS tone at 4.125 MHz, 288 cycles, last 256 analysed (function_tt) | >= 40 dB | 55.16 dB at tt | modulator, schematic, the CI run and signoff sim at tt |
-| transistor modulator tone | (-6 dBFS applied) | -8.14 dBFS at tt (-8.12 to -8.15 dBFS at the four corners) | same runs |
-| supply power, VDD through the pad's 0.5 Ohm, analysed samples (power) | <= 4.5 mW | 2.88 mW at tt (2.24 mW ss_cold, 2.38 mW ss_hot, 3.51 mW ff_hot); references 11.3 uA each, bias pin 3.9 uW | same runs |
-| modulator SNDR at every corner (function) | >= 40 dB | 55.16 dB tt, 51.08 dB ss_cold, 55.56 dB ss_hot, 49.72 dB ff_hot | modulator, schematic, same runs |
-| modulator run time, one thread | <= 20 CPU-minutes a corner (plan) | about 98-102 CPU-minutes a whole run (105-109 minutes of wall time, eight runs on the eight cores; the step guard takes about 23% more Newton iterations) | signoff sim at the four corners, 2026-12-20 (docs/notes/modulator-run-time.md); missed |
-| drawn first stage: drc, lvs, pex; area | 0 errors, match | 0 errors, match; 223,962 um2 (the first cut 223,255 um2 with 6,729 fF of wiring; the CMFB guard tracks add 707 um2) | signoff/baciq_fe.toml, extracted, the CI run |
+| transistor modulator SNDR, -6 dBFS tone at 4.125 MHz, 288 cycles, last 256 analysed (function_tt) | >= 40 dB | 50.34 dB at tt | modulator, schematic, the CI run |
+| transistor modulator tone | (-6 dBFS applied) | -8.135 dBFS at tt (-8.135 to -8.138 dBFS at the four corners) | same run |
+| supply power, VDD through the pad's 0.5 Ohm, analysed samples (power) | <= 4.5 mW | 2.87 mW at tt (2.24 mW ss_cold, 2.38 mW ss_hot, 3.52 mW ff_hot); references 11.3 uA each, bias pin 3.9 uW | same run |
+| modulator SNDR at every corner (function) | >= 40 dB | 50.34 dB tt, 52.67 dB ss_cold, 55.15 dB ss_hot, 50.44 dB ff_hot (the earlier deck, whose input sources' DC levels were plain numbers: 55.16, 51.08, 55.56, 49.72 dB; docs/notes/modulator-record-sensitivity.md) | modulator, schematic, same run |
+| modulator run time, one thread | <= 20 CPU-minutes a corner (plan) | 98.3-101.7 CPU-minutes a whole run (the step guard takes about 23% more Newton iterations) | the CI run (docs/ci-budget.md, docs/notes/modulator-run-time.md); missed |
+| drawn first stage: drc, lvs, pex; area | 0 errors, match | 0 errors, match; 588.9 x 381.5 um, 224,669 um2 (the first cut 223,255 um2; the CMFB guard tracks add 1,414 um2) | signoff/baciq_fe.toml, extracted, the CI run |
 | first-stage settling on the extraction (settle_fe) | <= 0.1% | 0.010% tt, 0.011% ss_cold, 0.012% ss_hot, 0.076% ff_hot (0.089% with the CMFB settled over 13 periods) | settle_fe, extracted, signoff sim at each corner, 2026-12-21, and the CI run (docs/notes/layout-fe-settling.md) |
 | OTA phase margin, DM, both phases (ota_pm) | >= 55 deg | 63.6 deg at tt; 62.2 deg at ff_hot, the worst of four corners (OTA1 in Phi1); 56.3 deg at the worst crossed corner (ss, 1.08 V, 85 C, bcs passives) | ota_stb, schematic, the CI run; make crossed (docs/notes/crossed-corners.md, before the OTAs' triode Miller zero) |
 | OTA phase margin, CM (ota_cm_pm) | >= 55 deg | 99.6 deg at tt; 96.3 deg at ss_cold, the worst | ota_stb, the CI run |
@@ -59,12 +61,12 @@ docs/datasheet.md has the full table.
 | frozen roles with a DC input (TEST 01, 10): each half's gain and offset read back | gain a1/b1 = 0.775 | half A 0.781, half B 0.766; offsets 0 and 0.004 full scale | same runs |
 | comparator offset budget | | 10 mV (10 mV costs 0.6 dB of the worst record, 15 mV 1.6 dB) | python3 -m baciq.offset_budget (the swapped loop with offsets added, 12 records) |
 
-The spectrum of OUTI + j OUTQ at tt (the last 256 of 288 samples, periodic Hann window; signoff sim at tt,
-2026-12-20, schematic; drawn by python3 -m baciq.post_modulator): the tone at +4.125 MHz, the noise shaped to a notch
-at +4 MHz. Beside it the worst corner, ff_hot (49.72 dB).
+The spectrum of OUTI + j OUTQ at tt, the worst corner in the CI run (50.34 dB; the last 256 of 288 samples, periodic
+Hann window; schematic; drawn by python3 -m baciq.post_modulator in the CI run and copied here): the tone at
++4.125 MHz, the noise shaped to a notch at +4 MHz. Beside it ff_hot (50.44 dB), the next worst.
 
 ![Spectrum of the transistor modulator at tt](docs/modulator_spectrum_tt.png)
-![Spectrum of the transistor modulator at its worst corner](docs/modulator_spectrum_worst.png)
+![Spectrum of the transistor modulator at ff_hot, the next worst](docs/modulator_spectrum_worst.png)
 
 Whole runs finish at every corner since the deck holds ngspice's time step short in the windows around each clock
 edge: ngspice cannot recover from one failed Newton attempt with the kit's OSDI transistors (it retries from the

@@ -31,16 +31,15 @@ drawn first stage's extraction, the real-number model (model/, with block runs a
 ## Characteristics
 
 Conditions: 1.2 V, 27 C, tt models unless named; -6 dBFS complex tone at +4.125 MHz from 200 Ohm a side; VDD through
-the pad's 0.5 Ohm. "The CI run" is the clean-clone run of .ci/run that docs/ci-budget.md names; the modulator's
-figures are also those of signoff sim of the same deck at each corner (build/w2, 2026-12-20), and the model's those of
-signoff sim of the model bench at the four corners with 8 mismatch samples (2026-12-20), which the CI run repeats;
-every figure is of the schematic unless named.
+the pad's 0.5 Ohm. "The CI run" is the clean-clone run of .ci/run on commit 3813a4b, 2026-12-21 (docs/ci-budget.md);
+the model's figures are also those of signoff sim of the model bench at the four corners with 8 mismatch samples
+(2026-12-20), which the CI run repeats; every figure is of the schematic unless named.
 
 | figure | limit | value | source |
 |---|---|---|---|
-| in-band SNDR, 288 cycles, last 256 analysed | >= 40 dB (every corner) | 55.16 dB tt, 51.08 dB ss_cold, 55.56 dB ss_hot, 49.72 dB ff_hot | transistor modulator, the CI run |
-| tone | -6 dBFS applied | -8.14 dBFS tt, -8.12 ss_cold, -8.14 ss_hot, -8.15 ff_hot | same runs |
-| supply power (VDD, over the analysed samples) | <= 4.5 mW | 2.88 mW at tt; 2.24 mW ss_cold, 2.38 mW ss_hot, 3.51 mW ff_hot; reference currents 11.3 uA each (tt), bias pin 3.9 uW | same runs |
+| in-band SNDR, 288 cycles, last 256 analysed | >= 40 dB (every corner) | 50.34 dB tt, 52.67 dB ss_cold, 55.15 dB ss_hot, 50.44 dB ff_hot | transistor modulator, the CI run (docs/notes/modulator-record-sensitivity.md) |
+| tone | -6 dBFS applied | -8.135 dBFS tt, -8.135 ss_cold, -8.138 ss_hot, -8.138 ff_hot | same run |
+| supply power (VDD, over the analysed samples) | <= 4.5 mW | 2.87 mW at tt; 2.24 mW ss_cold, 2.38 mW ss_hot, 3.52 mW ff_hot; reference currents 11.3 uA each (tt), bias pin 3.9 uW | same runs |
 | SNDR at -6 dBFS, worst of six records (tones at 4.127, 4.158 and 4.045 MHz, two phases) | >= 56 dB (model) | 51.42 dB tt, 51.75 ss_cold, 51.32 ss_hot, 50.26 dB ff_hot; missed after three recorded attempts, best 52.05 dB (reference loop) | model bench, nominal (docs/notes/model-sndr-search.md) |
 | image rejection after the tester's trim search, worst of 8 mismatch samples | >= 54 dB (model) | 62.67 dB tt, 62.92 ss_cold, 62.39 ss_hot, 63.60 dB ff_hot; code 8 chosen in every sample | model bench, 8 samples a corner |
 | image rejection before trim (code 8) | (printed) | the same figures (the search keeps code 8); 70.69 dB at tt sample 1, 35.5 dB at code 0 and 36.6 dB at code 15 | model bench; make model-curves |
@@ -67,16 +66,16 @@ every figure is of the schematic unless named.
 | select gap (retimed selects to the phases they gate) | >= 1 ns (project's row) | 1.64 ns at tt; 1.36 ns ff_hot, the worst | clkgen, the CI run |
 | phase non-overlap | >= 1 ns (plan) | 1.26 ns at tt; 1.12 ns ff_hot; 0.97 ns at the crossed corner ss, 1.32 V, -40 C | clkgen, the CI run; make crossed (docs/notes/crossed-corners.md) |
 | clock generator current with its switch loads | | 126 uA at tt; 153 uA ff_hot | clkgen, the CI run |
-| drawn first stage: drc, lvs; wiring; area | 0 errors, match | 0 errors, match; summing nodes 251-292 fF of wiring each; 223,962 um2 | signoff/baciq_fe.toml, extracted, the CI run |
+| drawn first stage: drc, lvs; wiring; area | 0 errors, match | 0 errors, match; summing nodes 251-292 fF of wiring each; 588.9 x 381.5 um, 224,669 um2 | signoff/baciq_fe.toml, extracted, the CI run |
 | first-stage settling on the extraction (settle_fe) | <= 0.1% | 0.010% tt, 0.011% ss_cold, 0.012% ss_hot, 0.076% ff_hot (0.089% with the CMFB settled over 13 periods) | settle_fe, extracted, signoff sim at each corner, 2026-12-21, and the CI run (docs/notes/layout-fe-settling.md) |
 
 ## Curves
 
 ![Spectrum of the transistor modulator at tt](modulator_spectrum_tt.png)
-![Spectrum of the transistor modulator at its worst corner](modulator_spectrum_worst.png)
+![Spectrum of the transistor modulator at ff_hot, the next worst](modulator_spectrum_worst.png)
 
-The spectrum of OUTI + j OUTQ of the transistor modulator at tt and at its worst corner, ff_hot (49.72 dB) (the last 256 of
-288 samples, periodic Hann window; signoff sim of benches/modulator.sp, 2026-12-20, schematic; drawn by
+The spectrum of OUTI + j OUTQ of the transistor modulator at tt, the worst corner (50.34 dB), and at ff_hot (50.44 dB),
+the next worst (the last 256 of 288 samples, periodic Hann window; the CI run of commit 3813a4b, schematic; drawn by
 `python3 -m baciq.post_modulator` from the run's streams and copied here): the tone at +4.125 MHz (bin 66), noise
 shaped to a notch at +4 MHz, the band 3.75-4.25 MHz marked.
 

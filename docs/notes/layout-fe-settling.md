@@ -39,7 +39,7 @@ net's stub crosses them, with guard tracks the whole length of theirs: OTA1's NM
 IBN (the rest, with P1 and P2, nearer the gates); its S/D channel ... VDD, VC, VSS, VC1 (VC1 outermost, facing the
 PMOS gate channel's VBP); the OTA capacitors' channel VSS, VC1, VDD, VC, IBN (three more tracks, 19 of 20). The
 jumpers of VC and VC1 keep 2 um from every other net's Metal4 (0.36 um before). The circuit, the devices and their
-placement are unchanged; the area grows by 707 um2 (223,962 um2, 588.9 x 380.3 um). A first version guarded VC with
+placement are unchanged; the area grows by 1,414 um2 (224,669 um2, 588.9 x 381.5 um, `make layout`). A first version guarded VC with
 VCMO (build/lfx/g2_*); VCMO carries the reset switches' charge, so it is no shield, and VDD and IBN took its place
 (with VCMO: tt 0.0127%, ss_cold 0.0090%, ss_hot 0.0091%, ff_hot 0.0734%; with VDD and IBN, below: 0.0128%,
 0.0108%, 0.0124%, 0.0757%).
