@@ -4,7 +4,7 @@ Baciq model block run: OTA1 and OTA2 in their Phi2 networks, closed-loop respons
 * corner's header and the listed cells in front, and reads what it writes). OTA1 of half A and OTA2 of half A
 * (xschem/baciq_ota1, baciq_ota2 as built) from the bias block (IBN1A, IBN2A; the two other outputs into
 * diode-connected loads of OTA1's mirror device), each in its Phi2 network as benches/ota_stb.sp builds it
-* (stb_net1, stb_net2 below, copied from that deck: the feedback capacitor, the transfer capacitor, the input
+* (stb_net1, stb_net2 of benches/stb_nets.inc, which that deck includes too: the feedback capacitor, the transfer capacitor, the input
 * capacitor or C_a2, the DAC capacitor, with their baciq_tg switches held in the Phi2 state and the wire
 * estimates), with the loop closed at the output pins. The DC state comes from the servos of ota_stb (DC only:
 * 1 MOhm / 1 uF and 10 MOhm, so from 1 MHz up they are a 10 MOhm shunt to AC ground): the summing nodes at VCMX
@@ -35,108 +35,8 @@ XL1 ibn1b ibn1b 0 0 sg13_lv_nmos w=6u l=1u ng=3 m=1
 XL2 ibn2b ibn2b 0 0 sg13_lv_nmos w=6u l=1u ng=3 m=1
 VODT vodt 0 0
 
-* ---- references of each network (bench sources through 10 Ohm; their own, as in ota_stb)
-.subckt stb_refs VCMX VCMO VCMI VREFP VREFN
-VCMX vcmx_s 0 0.8
-RCMX vcmx_s VCMX 10
-VCMO vcmo_s 0 0.25
-RCMO vcmo_s VCMO 10
-VCMI vcmi_s 0 0.2
-RCMI vcmi_s VCMI 10
-VRP vrefp_s 0 0.8
-RRP vrefp_s VREFP 10
-VRN vrefn_s 0 0.4
-RRN vrefn_s VREFN 10
-.ends
-
-.subckt stb_net1 OP ON SA SB E2 E2B E1 E1B VDD VCMX VCMO VCMI VREFP VREFN
-XOSA OP FA1 VDD 0 VDD 0 baciq_tg m=12
-XCFA FA1 FA2 cap_cmim w=43.0e-6 l=43.0e-6 m=1
-XSSA FA2 SA VDD 0 VDD 0 baciq_tg m=16
-XTSA SA TA1 E2 E2B VDD 0 baciq_tg m=16
-XCTA TA1 TA2 cap_cmim w=43.0e-6 l=43.0e-6 m=1
-XTFA TA2 VCMO VDD 0 VDD 0 baciq_tg m=12
-XISA SA IA1 E2 E2B VDD 0 baciq_tg m=8
-XCIA IA1 IA2 cap_cmim w=17.95e-6 l=17.95e-6 m=1
-XIFA IA2 VCMI VDD 0 VDD 0 baciq_tg m=4
-XDSA SA DA1 E2 E2B VDD 0 baciq_tg m=4
-XCDA DA1 DA2 cap_cmim w=14.62e-6 l=14.62e-6 m=1
-XDFA DA2 VREFN VDD 0 VDD 0 baciq_tg m=2
-XSMA OP MA1 E1 E1B VDD 0 baciq_tg m=4
-XCSA MA1 VCMX cap_cmim w=15.27e-6 l=15.27e-6 m=1
-XRSA OP VCMO 0 VDD VDD 0 baciq_tg m=4
-CWSA SA 0 50f
-CWOA OP 0 100f
-XOSB ON FB1 VDD 0 VDD 0 baciq_tg m=12
-XCFB FB1 FB2 cap_cmim w=43.0e-6 l=43.0e-6 m=1
-XSSB FB2 SB VDD 0 VDD 0 baciq_tg m=16
-XTSB SB TB1 E2 E2B VDD 0 baciq_tg m=16
-XCTB TB1 TB2 cap_cmim w=43.0e-6 l=43.0e-6 m=1
-XTFB TB2 VCMO VDD 0 VDD 0 baciq_tg m=12
-XISB SB IB1 E2 E2B VDD 0 baciq_tg m=8
-XCIB IB1 IB2 cap_cmim w=17.95e-6 l=17.95e-6 m=1
-XIFB IB2 VCMI VDD 0 VDD 0 baciq_tg m=4
-XDSB SB DB1 E2 E2B VDD 0 baciq_tg m=4
-XCDB DB1 DB2 cap_cmim w=14.62e-6 l=14.62e-6 m=1
-XDFB DB2 VREFP VDD 0 VDD 0 baciq_tg m=2
-XSMB ON MB1 E1 E1B VDD 0 baciq_tg m=4
-XCSB MB1 VCMX cap_cmim w=15.27e-6 l=15.27e-6 m=1
-XRSB ON VCMO 0 VDD VDD 0 baciq_tg m=4
-CWSB SB 0 50f
-CWOB ON 0 100f
-.ends
-
-.subckt stb_net2 OP ON SA SB E2 E2B E1 E1B VDD VCMX VCMO VCMI VREFP VREFN
-XOSA OP FA1 VDD 0 VDD 0 baciq_tg m=6
-XCFA FA1 FA2 cap_cmim w=18.2e-6 l=18.2e-6 m=1
-XSSA FA2 SA VDD 0 VDD 0 baciq_tg m=8
-XTSA SA TA1 E2 E2B VDD 0 baciq_tg m=8
-XCTA TA1 TA2 cap_cmim w=18.2e-6 l=18.2e-6 m=1
-XTFA TA2 VCMO VDD 0 VDD 0 baciq_tg m=6
-XISA SA IA1 E2 E2B VDD 0 baciq_tg m=4
-XCIA IA1 IA2 cap_cmim w=15.27e-6 l=15.27e-6 m=1
-XIFA IA2 VCMO VDD 0 VDD 0 baciq_tg m=4
-XDSA SA DA1 E2 E2B VDD 0 baciq_tg m=2
-XCDA DA1 DA2 cap_cmim w=7.34e-6 l=7.34e-6 m=1
-XDFA DA2 VREFN VDD 0 VDD 0 baciq_tg m=1
-CWSA SA 0 20f
-CWOA OP 0 30f
-CCPA OP 0 54f
-XOSB ON FB1 VDD 0 VDD 0 baciq_tg m=6
-XCFB FB1 FB2 cap_cmim w=18.2e-6 l=18.2e-6 m=1
-XSSB FB2 SB VDD 0 VDD 0 baciq_tg m=8
-XTSB SB TB1 E2 E2B VDD 0 baciq_tg m=8
-XCTB TB1 TB2 cap_cmim w=18.2e-6 l=18.2e-6 m=1
-XTFB TB2 VCMO VDD 0 VDD 0 baciq_tg m=6
-XISB SB IB1 E2 E2B VDD 0 baciq_tg m=4
-XCIB IB1 IB2 cap_cmim w=15.27e-6 l=15.27e-6 m=1
-XIFB IB2 VCMO VDD 0 VDD 0 baciq_tg m=4
-XDSB SB DB1 E2 E2B VDD 0 baciq_tg m=2
-XCDB DB1 DB2 cap_cmim w=7.34e-6 l=7.34e-6 m=1
-XDFB DB2 VREFP VDD 0 VDD 0 baciq_tg m=1
-CWSB SB 0 20f
-CWOB ON 0 30f
-CCPB ON 0 54f
-.ends
-
-.subckt stb_servo SP SN OP ON VCMX VODT VCMO VC VB7 VC1 XR XA XB VXR
-ESP esp 0 vol='V(VCMX) - 0.5*(V(OP)-V(ON)-V(VODT))'
-RSPF esp espf 1meg
-CSPF espf 0 1u
-RSPS espf SP 10meg
-ESN esn 0 vol='V(VCMX) + 0.5*(V(OP)-V(ON)-V(VODT))'
-RSNF esn esnf 1meg
-CSNF esnf 0 1u
-RSNS esnf SN 10meg
-ESC esc 0 vol='V(VB7) + 0.5*(V(OP)+V(ON)) - V(VCMO)'
-RSCF esc escf 1meg
-CSCF escf 0 1u
-RSCS escf VC 10meg
-ES1 es1 0 vol='V(XR) + 0.5*(V(XA)+V(XB)) - V(VXR)'
-RS1F es1 es1f 1meg
-CS1F es1f 0 1u
-RS1S es1f VC1 10meg
-.ends
+* ---- the networks' reference sources, the networks and the DC servos, as ota_stb builds them (one file for both)
+.include ../benches/stb_nets.inc
 
 XR1 vcmx1 vcmo1 vcmi1 vrefp1 vrefn1 stb_refs
 XR2 vcmx2 vcmo2 vcmi2 vrefp2 vrefn2 stb_refs
