@@ -1,7 +1,7 @@
 Baciq iqcap: I/Q input capacitor pairs with their trim arrays, transfer capacitance through the Phi2 switches
 *
 * The four input capacitors of spice/baciq_fe.spice as built there (branch iqc below: 0.97 C_in cap_cmim 17.95 um
-* square, its baciq_trim array of 2.13 fF units across the same plates, the five baciq_tg switches of its plates
+* square, its baciq_trim array of 2.14 fF units across the same plates, the five baciq_tg switches of its plates
 * and the 10 fF estimated wire loads), each its own instance, so that each cap_cmim draws its own mismatch (the
 * kit's cap_cmim mismatch is drawn per instance: agauss in the subcircuit, 1%/sqrt(area in um2), so 0.056% for
 * 17.95 um and 0.88% for a 1.14 um trim unit). The I pair carries its trim tied at code 8 (T3 = 1) as in the

@@ -39,9 +39,8 @@ P = 600          # track and jumper pitch
 TW = 240         # Metal3 track and Metal4 stub width
 SW = 260         # Metal2 stub width
 VH = 95          # half a Via1..Via4 (0.19 um)
-TRIM_PITCH = 2800
-UNIT = 1140      # trim capacitor unit side (baciq_trim: 1.14 um)
-UNIT_L = 1145    # and its other side: 1.14 x 1.14 is 1.2996 um2, under the deck's 1.30 um2 (MIM.f); +0.44% area
+UNIT = 1140      # trim capacitor unit (baciq_trim: 1.14 x 1.145 um, 1.3053 um2, the least over the deck's 1.30 um2
+UNIT_L = 1145    # of MIM.f)
 TAP_Y = 1500     # tap Activ from 1.5 to 2.5 um in its row
 
 
@@ -295,41 +294,52 @@ def keep(b):
     D.m4.append((b, None))
 
 
-def trim_block(fr, x, y, top, nbits, ch):
-    """The 15 trim units of baciq_trim (2.13 fF each) under one TopMetal1 sheet with the main capacitor's top
-    plate: bit 3 in columns 0-1, bit 2 in column 2, bit 1 at the top of column 3, bit 0 at its foot."""
+def trim_block(fr, x, y, nbits, ch):
+    """The 15 trim units of baciq_trim above the main capacitor, x at its left edge and y at the bottom of the units.
+    Two columns 3.3 um apart in y (TopMetal1 straps need 1.64 um of space): bit 3 in the left column, bits 2, 1 and 0
+    in the right one (bit 0 at the top, so that the smallest bit's exit is the shortest; its foot is empty). Each unit is the PCell's MIM with its own Metal5 bottom plate (0.6
+    um around the MIM, MIM.c) and one TopMetal1 strap, 1.64 um wide (TM1.a), from its top plate out to a TopMetal1 bus
+    beside the column (left of the left column, right of the right one); the buses run down to the main capacitor's
+    top plate. So every unit has the same top-plate metal over its own bottom plate, and no top-plate metal lies over
+    the gaps between units: the bits keep their binary weights. The units of a bit join by Metal5 bridges across those
+    gaps; each bit leaves by Via4 and a Metal4 stub that runs up under its column's bottom plates."""
     cell = D.pcell('cmim', w=um(UNIT / 1000), l=um(UNIT_L / 1000))
-    tm = bbox_of(cell, 'TM1')
-    groups = {3: [(c, r) for c in (0, 1) for r in range(4)], 2: [(2, r) for r in range(4)],
-              1: [(3, 2), (3, 3)], 0: [(3, 0)]}
+    PY, HS = 3300, 820                     # row pitch; half the strap width
+    xl, xr = x + 3900, x + 7240            # MIM left edges of the two columns (rings 1.0 um apart)
+    bus = [(xl - 3740, xl - 2100), (xr + UNIT + 2100, xr + UNIT + 3740)]   # 1.5 um from the rings
+    groups = {3: [(0, r) for r in range(8)], 2: [(1, r) for r in range(1, 5)], 1: [(1, 5), (1, 6)], 0: [(1, 7)]}
+    cols = (xl, xr)
+    cyr = lambda r: y + r * PY + UNIT_L // 2   # noqa: E731  unit centres
     for bit, units in groups.items():
         for c, r in units:
-            D.place(cell, fr, x + c * TRIM_PITCH, y + r * TRIM_PITCH)
-        c0, c1 = min(u[0] for u in units), max(u[0] for u in units)
-        r0, r1 = min(u[1] for u in units), max(u[1] for u in units)
-        bx0, bx1 = x + c0 * TRIM_PITCH - 600, x + c1 * TRIM_PITCH + UNIT + 600
-        by0, by1 = y + r0 * TRIM_PITCH - 600, y + r1 * TRIM_PITCH + UNIT_L + 600
-        D.rect('M5', fr.box(bx0, by0, bx1, by1))
-        if bit == 0:       # out to the right, then up beside the array
-            vx, vy = bx1 + 900, by0 + 800
-            D.rect('M5', fr.box(bx1 - 100, vy - 500, vx + 500, vy + 500))
-        else:
-            vx, vy = (bx0 + bx1) // 2, by1 + 1000
-            D.rect('M5', fr.box(vx - 500, by1 - 100, vx + 500, vy + 400))
+            x0, y0 = cols[c], y + r * PY
+            D.place(cell, fr, x0, y0)
+            b0, b1 = bus[c]
+            D.rect('TM1', fr.box(min(b1, x0 - 60), cyr(r) - HS, max(b0, x0 + UNIT + 60), cyr(r) + HS))
+            if (c, r + 1) in units:       # bridge to the unit above, across the gap, under no top-plate metal
+                xc = x0 + UNIT // 2
+                D.rect('M5', fr.box(xc - 250, y0 + UNIT_L + 500, xc + 250, y0 + PY - 500))
+        c, r = max(units, key=lambda u: u[1])
+        xc = cols[c] + UNIT // 2
+        vx = {3: xc, 2: xc + 870, 1: xc - 870, 0: xc}[bit]
+        vy = y + r * PY + (UNIT_L + 300 if r == 7 else UNIT_L // 2)
         D.via('V4', fr.ox + vx, fr.y(vy))
         ch.stub(nbits[bit], 'M4', fr.ox + vx, fr.y(vy))
-    D.rect('TM1', fr.box(x + tm.left, y - 2400, x + 3 * TRIM_PITCH + tm.right, y + 3 * TRIM_PITCH + tm.top))
-    keep(fr.box(x - 700, y - 700, x + 3 * TRIM_PITCH + UNIT + 700, y + 3 * TRIM_PITCH + UNIT_L + 700))
-    return y + 3 * TRIM_PITCH + UNIT_L + 600 + 1500
+    top = y + 7 * PY + UNIT_L // 2 + HS
+    for b0, b1 in bus:
+        D.rect('TM1', fr.box(b0, y - 2900, b1, top))
+    keep(fr.box(bus[0][0] - 700, y - 700, bus[1][1] + 700, y + 7 * PY + UNIT_L + 700))
+    return y + 7 * PY + UNIT_L + 600 + 1500
 
 
 # ------------------------------------------------------------------ the circuit
 def trim_items(A, T, pre):
-    """baciq_trim's switches and inverters: T = (T0, T1, T2, T3) gate nets."""
+    """baciq_trim's switches, off-level ties and inverters: T = (T0, T1, T2, T3) gate nets."""
     items = []
     for k in range(4):
         tb, n = '%s_t%db' % (pre, k), '%s_n%d' % (pre, k)
         items += [('p', 1.0, 0.13, 1, 'VDD', T[k], tb), ('n', 0.5, 0.13, 1, 'VSS', T[k], tb),
+                  ('n', 0.5, 0.13, 1, 'VSS', tb, n),
                   ('n', 1.0, 0.13, 1, A, T[k], n), ('p', 2.0, 0.13, 1, n, tb, A)]
     return items
 
@@ -359,10 +369,20 @@ def input_side(fr, x_caps, side):
         # plate exits toward this side: draw in a frame whose -y points outward
         cfr = Frame(fr.ox, fr.oy, -fr.fy)
         cap.draw(cfr, xc, -L // 2, ch)
-        ytop = max(ytop, trim_block(fr, xc, L // 2 + 1700, pre + '2', ['%s_n%d' % (pre, k) for k in range(4)], ch))
+        ytop = max(ytop, trim_block(fr, xc, L // 2 + 2200, ['%s_n%d' % (pre, k) for k in range(4)], ch))
     if side == 'I':
         for xd in x_caps['dummies']:
             Cap(5.0, 17.95, 'VSS', 'VSS', dummy=True).draw(Frame(fr.ox, fr.oy, -fr.fy), xd, -L // 2, ch)
+    # Track order, from the capacitors toward the row: the trim bits' bottom plates first (their stubs cross no other
+    # track), beside each other and the input plates only (an on bit's plate is its input plate, an off bit's sits on
+    # VSS: neither moves charge into a summing-side plate); the inverters' outputs; the pins; then each summing-side
+    # plate between quiet nets (VDD, VCMX) and its summing nodes, away from every trim bit and pin track.
+    (p1, pin1, ma1, mb1), (p2, pin2, ma2, mb2) = caps
+    bits = lambda pre, f: [f % (pre, k) for k in range(4)]   # noqa: E731
+    order = (bits(p1, '%s_n%d') + bits(p2, '%s_n%d') + [p1 + '1', p2 + '1'] + bits(p1, '%s_t%db') +
+             bits(p2, '%s_t%db') + [pin1, pin2, 'VCMI', 'VDD', p1 + '2', ma1, mb1, 'VCMX', p2 + '2', ma2, mb2, 'VSS'])
+    assert sorted(order) == sorted(ch.nets), (sorted(set(order) ^ set(ch.nets)))
+    ch.nets = order
     y = ytop
     ch.place(fr, y)
     y += ch.height()

@@ -2,6 +2,7 @@
 """Generates docs/baciq_fe_layout.png, the plot of the drawn first stage, from its GDS.
 
     python3 layout/baciq_fe_png.py build/gds/baciq_fe.gds docs/baciq_fe_layout.png   (klayout and matplotlib)
+    python3 layout/baciq_fe_png.py build/gds/baciq_fe.gds docs/baciq_fe_trim.png 28,-40,74,-6   (a window, in um)
 
 Drawn with matplotlib from the merged shapes of a few layers: Activ, GatPoly, NWell, Metal2, Metal3, Metal4, the
 MIM capacitors and TopMetal1; the I input nets' labels in blue, Q's in red.
@@ -20,7 +21,7 @@ LAYERS = [((31, 0), '#f2e6c9', 1.0, 'NWell'), ((1, 0), '#2e8b57', 1.0, 'Activ'),
           ((36, 0), '#34495e', 0.5, 'MIM'), ((126, 0), '#d4ac0d', 0.25, 'TopMetal1')]
 
 
-def main(src, dst):
+def main(src, dst, window=None):
     ly = db.Layout()
     ly.read(src)
     top = ly.top_cell()
@@ -41,18 +42,23 @@ def main(src, dst):
                 ax.annotate(s.text_string, (s.text_pos.x * ly.dbu, s.text_pos.y * ly.dbu), color=c, fontsize=7,
                             ha='left', va='center')
     b = top.bbox()
-    ax.set_xlim(b.left * ly.dbu - 5, b.right * ly.dbu + 5)
-    ax.set_ylim(b.bottom * ly.dbu - 5, b.top * ly.dbu + 5)
+    if window:
+        x0, y0, x1, y1 = window
+        title = 'baciq_fe: the Q input pair and its trim arrays (x %g to %g um, y %g to %g um)' % (x0, x1, y0, y1)
+    else:
+        x0, y0, x1, y1 = b.left * ly.dbu - 5, b.bottom * ly.dbu - 5, b.right * ly.dbu + 5, b.top * ly.dbu + 5
+        title = 'baciq_fe first cut: input column (I above, Q below) beside halves A (above) and B (below)'
+    ax.set_xlim(x0, x1)
+    ax.set_ylim(y0, y1)
     ax.set_aspect('equal')
     ax.axhline(0, color='k', lw=0.4, ls=':')
     ax.set_xlabel('x (um)')
     ax.set_ylabel('y (um); centre line at 0')
-    ax.set_title('baciq_fe first cut: input column (I above, Q below) beside halves A (above) and B (below)',
-                 fontsize=9)
+    ax.set_title(title, fontsize=9)
     ax.legend(loc='upper center', bbox_to_anchor=(0.5, -0.1), ncol=9, fontsize=6, frameon=False)
     fig.tight_layout()
     fig.savefig(dst)
 
 
 if __name__ == '__main__':
-    main(sys.argv[1], sys.argv[2])
+    main(sys.argv[1], sys.argv[2], tuple(float(v) for v in sys.argv[3].split(',')) if len(sys.argv) > 3 else None)

@@ -10,10 +10,12 @@
 * DR1); the I input always enters straight. No I input line crosses a Q input line: the crossing of the Q pair is
 * inside the Q multiplexer, at the Q side.
 *
-* Each capacitor is 0.97 C_in (485 fF) plus a binary trim array (baciq_trim, 2.13 fF units, code 0-15). The Q
-* pair takes the trim word; the I pair carries the same array tied at the fixed code 8 (T3 = 1), so that both
-* paths see the same parasitics: C_inI = 0.97 C_in + 8 units = 502 fF; C_inQ spans
-* -3.39% (code 0) to +2.97% (code 15) about it (bench iqcap, tt, schematic, 2026-12-20).
+* Each capacitor is 0.97 C_in (485 fF) plus a binary trim array (baciq_trim, 2.14 fF units, code 0-15; an off
+* bit's units sit on VSS). The Q pair takes the trim word; the I pair carries the same array tied at the fixed code 8
+* (T3 = 1), so that both paths see the same parasitics: C_inI = 0.97 C_in + 8 units = 503 fF; C_inQ spans
+* -3.40% (code 0) to +2.98% (code 15) about it in 0.425% steps (bench iqcap, tt, schematic, 2026-12-21). Drawn,
+* each unit's top-plate metal adds about 0.25 fF: -3.83% to +3.31% in 0.455-0.480% steps at tt (bench trim_fe,
+* extracted; docs/notes/layout-trim-off-bits.md).
 *
 * Each half's stage 1 is OTA1 with the exchange network and DAC1 of spice/baciq_stage.spice, sized from the
 * coefficient search (python/baciq/coefficients.toml: a1/b1 = 0.775, b2/(2 a2 b1) = 1, a1 = 0.18):

@@ -38,15 +38,16 @@ docs/datasheet.md has the full table.
 | supply power, VDD through the pad's 0.5 Ohm, analysed samples (power) | <= 4.5 mW | 2.87 mW at tt (2.24 mW ss_cold, 2.38 mW ss_hot, 3.52 mW ff_hot); references 11.3 uA each, bias pin 3.9 uW | same run |
 | modulator SNDR at every corner (function) | >= 40 dB | 50.34 dB tt, 52.67 dB ss_cold, 55.15 dB ss_hot, 50.44 dB ff_hot (the earlier deck, whose input sources' DC levels were plain numbers: 55.16, 51.08, 55.56, 49.72 dB; docs/notes/modulator-record-sensitivity.md) | modulator, schematic, same run |
 | modulator run time, one thread | <= 20 CPU-minutes a corner (plan) | 98.3-101.7 CPU-minutes a whole run (the step guard takes about 23% more Newton iterations) | the CI run (docs/ci-budget.md, docs/notes/modulator-run-time.md); missed |
-| drawn first stage: drc, lvs, pex; area | 0 errors, match | 0 errors, match; 588.9 x 381.5 um, 224,669 um2 (the first cut 223,255 um2; the CMFB guard tracks add 1,414 um2) | signoff/baciq_fe.toml, extracted, the CI run |
-| first-stage settling on the extraction (settle_fe) | <= 0.1% | 0.010% tt, 0.011% ss_cold, 0.012% ss_hot, 0.076% ff_hot (0.089% with the CMFB settled over 13 periods) | settle_fe, extracted, signoff sim at each corner, 2026-12-21, and the CI run (docs/notes/layout-fe-settling.md) |
+| drawn first stage: drc, lvs, pex; area | 0 errors, match | 0 errors, match; 603.4 x 381.5 um, 230,193 um2 | signoff run of signoff/baciq_fe.toml, extracted, 2026-12-21 |
+| first-stage settling on the extraction (settle_fe) | <= 0.1% | 0.013% tt, 0.011% ss_cold, 0.012% ss_hot, 0.077% ff_hot | settle_fe, extracted, signoff run of signoff/baciq_fe.toml, 2026-12-21 (docs/notes/layout-fe-settling.md) |
+| trim on the drawn first stage: Q/I path gain - 1 at codes 0 and 15, each step (trim_span_low, trim_span_high, trim_step_max, trim_step_min) | <= -3% and >= +3%; steps 0.3-0.5% (0.4% within a quarter) | -3.83% and +3.31% at tt (-3.77 to -3.91%, +3.26 to +3.37% over the corners); steps 0.455-0.480% at tt, 0.449-0.490% over the corners; code 8 -0.036% | trim_fe, extracted, same run (docs/notes/layout-trim-off-bits.md) |
 | OTA phase margin, DM, both phases (ota_pm) | >= 55 deg | 63.6 deg at tt; 62.2 deg at ff_hot, the worst of four corners (OTA1 in Phi1); 56.3 deg at the worst crossed corner (ss, 1.08 V, 85 C, bcs passives) | ota_stb, schematic, the CI run; make crossed (docs/notes/crossed-corners.md, before the OTAs' triode Miller zero) |
 | OTA phase margin, CM (ota_cm_pm) | >= 55 deg | 99.6 deg at tt; 96.3 deg at ss_cold, the worst | ota_stb, the CI run |
 | first-stage settling, sigma = -1 step (settling) | <= 0.1% extracted | 0.014% at tt; 0.035% at ff_hot, the worst of four corners | settle, schematic, the CI run; not extracted |
 | select gap (project's row) | >= 1 ns | 1.64 ns at tt; 1.36 ns at ff_hot, the worst | clkgen, schematic, the CI run |
 | comparator decision at 1 mV (project's row) | <= 2 ns | 1.01 ns at tt; 1.62 ns at ss_hot, the worst | cmp, schematic, the CI run |
 | comparator offset, worst of 8 mismatch samples (project's row) | <= 10 mV | 5.97 mV at ff_hot; 4.2 mV at tt | cmpos, schematic, the CI run (8 samples a corner) |
-| trim steps to spare, worst of 8 samples (project's row) | >= 1 | 7 (code 8 best in every sample; pre-trim I/Q error -0.055 to +0.113%) | iqcap, schematic, the CI run |
+| trim steps to spare, worst of 8 samples (project's row) | >= 1 | 7 (code 8 best in every sample; pre-trim I/Q error -0.041 to +0.069%) | iqcap, schematic, signoff sim at the four corners with 8 samples, 2026-12-21 |
 | first stage's cubic error, -3f product of a -6 dBFS complex tone | (none; for the model) | -125 dBc at tt (at the simulator's accuracy); -90 dBc at ss_cold, the worst of four corners | cubic, schematic (signoff sim, 2026-12-20, before the OTAs' triode Miller zero; now `make cubic`) |
 | SNDR at -6 dBFS, worst record (model_sndr) | >= 56 dB, model | 51.42 dB tt, 51.75 ss_cold, 51.32 ss_hot, 50.26 dB ff_hot (the worst); best of three recorded attempts 52.05 dB (reference loop) | model bench, nominal at each corner; missed after three attempts (docs/notes/model-sndr-search.md) |
 | image rejection after trim, worst of 8 mismatch samples (model_image) | >= 54 dB, model | 62.39 dB (ss_hot); 62.67 dB at tt; the trim search keeps code 8 in every sample | model bench, 8 samples at each corner |
@@ -74,7 +75,9 @@ failed iterate), and the attempts that failed were steps of 0.2 ns or more acros
 not foreseen (docs/notes/modulator-timestep-too-small.md). The first stage is drawn as a first cut (layout/baciq_fe.py,
 docs/baciq_fe_layout.png): drc clean, lvs matched, no I input shape over a Q input shape; on its extraction the
 first integrator settles within 0.1% at every corner, once the CMFB control nets were guarded from the CMFBs'
-switched plates (docs/notes/layout-fe-settling.md); the modulator still runs the schematic. The crossed
+switched plates (docs/notes/layout-fe-settling.md), and its trim spans -3.8% to +3.3% in steps of 0.45-0.49%
+with each off bit's units held on VSS and every trim unit drawn alike (docs/notes/layout-trim-off-bits.md); the
+modulator still runs the schematic. The crossed
 corners (slow at high supply, fast at low supply, passives against transistors) were run once for every block's
 short bench: no block failed (docs/notes/crossed-corners.md).
 
@@ -150,16 +153,16 @@ sustained 0 dBFS tone without overload.
 | SW | xschem/baciq_tg.sch | the unit transmission gate (NMOS 1u, PMOS 2u, L 0.13u); instances scale it with m |
 | BIAS | xschem/baciq_bias.sch | wide-swing cascoded mirrors from the 10 uA bench current |
 | CLKGEN | xschem/baciq_clkgen.sch (and baciq_g_half, baciq_g_latch, baciq_g_latchb) | non-overlapping phases from gate delays (318 transistors, no resistor or capacitor), the retiming latches of every select, the exchange and sign decoding, one complex gate and an inverter a switch pair |
-| TRIM | xschem/baciq_trim.sch | binary array of 2.13 fF cap_cmim units on the Q input capacitors (code 0-15: -3.39% to +2.97% of C_inI, bench iqcap at tt) |
+| TRIM | xschem/baciq_trim.sch | binary array of 2.14 fF cap_cmim units on the Q input capacitors, an off bit's units held on VSS (code 0-15: -3.40% to +2.98% of C_inI on the schematic, bench iqcap at tt; -3.83% to +3.31% drawn, bench trim_fe at tt) |
 | stage | spice/baciq_stage.spice | the switched-capacitor network around one OTA: the C_out/C_CP exchange and the one-bit DAC |
 | FE | spice/baciq_fe.spice | input capacitors fixed to I and Q, the input multiplexer, stage 1 of both halves |
-| FE layout | layout/baciq_fe.py | the first stage drawn with the kit's PCells and plain shapes (first cut): half A above the centre line, half B its mirror, I inputs from the top and Q from the bottom; layout/crossing_check.py traces the input nets on the GDS and fails on any I shape over a Q shape; signoff/baciq_fe.toml signs it off (drc, lvs, pex, settle_fe on the extraction) |
+| FE layout | layout/baciq_fe.py | the first stage drawn with the kit's PCells and plain shapes (first cut): half A above the centre line, half B its mirror, I inputs from the top and Q from the bottom; layout/crossing_check.py traces the input nets on the GDS and fails on any I shape over a Q shape; signoff/baciq_fe.toml signs it off (drc, lvs, pex, settle_fe and trim_fe on the extraction) |
 | BE | spice/baciq_be.spice | stage 2 of both halves and the comparators |
 | MOD | spice/baciq_mod.spice | the whole modulator with the ports of the architecture's section 3 (plus RSTN), and its 500 pF MOS supply decoupling |
 | SEQ | rtl/baciq_seq.sv | the swap and chop sequencer (four flip-flops), its TEST decode and the de-swap; `make seq` synthesises it with Yosys to the kit's cells (flow/synth.tcl) and writes the cell netlist as SPICE (flow/netlist_spice.py), which the modulator deck runs; flow/run_flow.sh takes it through the kit's stock OpenROAD flow (flow/config.mk, flow/baciq_seq.sdc) |
 | model | model/baciq_analog.sv, baciq_model.sv, tb_model.sv | the real-number model of the analog loop (both halves and stages, the exchange, the multiplexer, the chopped DAC, finite gain, settling, output range, offsets, noise, cubic term), closed by rtl/baciq_seq.sv; python/baciq/model_sim.py runs it in Icarus, model_blocks.py takes its parameters from block runs, model_bench.py measures (SNDR, tone, image and the tester's trim search in image.py, swap advantage) |
 
-Benches (benches/, plain ngspice decks run by `signoff sim`): modulator, settle, settle_fe (the drawn first stage), ota_stb, clkgen, cmp, and the
+Benches (benches/, plain ngspice decks run by `signoff sim`): modulator, settle, settle_fe and trim_fe (the drawn first stage), ota_stb, clkgen, cmp, and the
 mismatch block runs iqcap, capmm, cmpos, otaos (8 fixed seeds a corner); cubic (`make cubic`); the model's block
 runs model_caps, model_ota, model_net, model_cmp; the sequencer's Icarus benches in benches/logic/. Design
 failures met on the way, with cause and fix, are in docs/notes/; the review table is docs/review.md; the datasheet

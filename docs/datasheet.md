@@ -12,7 +12,8 @@ drawn first stage's extraction, the real-number model (model/, with block runs a
   sequencer de-swaps the decisions. The input capacitors (0.5 pF) stay fixed to I and Q; the multiplexers route them.
 - Full scale 0.4 V differential peak (VREFP - VREFN), a complex tone of 0.2 V peak a side is -6 dBFS.
 - TEST1..0: 00 normal swapping; 01 roles frozen with half A as I; 10 frozen with A as Q; 11 inputs shorted to VCMI.
-- TRIM3..0: static trim of the Q input capacitor, code 0-15 in 2.13 fF units (0.43% of C_in); code 8 is nominal.
+- TRIM3..0: static trim of the Q input capacitor, code 0-15 in 2.14 fF units (0.43% of C_in on the schematic; drawn,
+  with each unit's top-plate metal, 0.45-0.49% a step); code 8 is nominal.
 
 ## Pins
 
@@ -59,15 +60,16 @@ the model's figures are also those of signoff sim of the model bench at the four
 | comparator decision at 1 mV | <= 2 ns (project's row) | 1.01 ns at tt; 1.60 ns ss_cold, 1.62 ns ss_hot | cmp, the CI run |
 | comparator offset, 8 mismatch samples a corner | <= 10 mV (project's row) | worst 4.16 mV at tt, 3.91 ss_cold, 3.91 ss_hot, 5.97 mV ff_hot (sigma 3.0, 2.4, 2.7, 3.9 mV) | cmpos, signoff sim with 8 samples, 2026-12-20 (docs/notes/cmp-offset-mismatch.md), and the CI run |
 | OTA1 input offset, 8 mismatch samples | (for the model) | -3.6 to +6.8 mV | otaos, signoff sim with 8 samples a corner, 2026-12-20 |
-| I/Q input capacitor error before trim, 8 samples | (printed) | -0.055 to +0.113%; the best code is 8 in every sample, 7 steps to spare | iqcap, same runs |
-| trim span and step | | code 0 -3.39%, code 15 +2.97% of C_inI; 0.424% a step at code 8 | iqcap, tt, nominal |
+| I/Q input capacitor error before trim, 8 samples | (printed) | -0.041 to +0.069%; the best code is 8 in every sample, 7 steps to spare | iqcap, signoff sim at the four corners with 8 samples, 2026-12-21 |
+| trim span and step, schematic | | code 0 -3.40%, code 15 +2.98% of C_inI; 0.425% a step | iqcap, tt, nominal, signoff sim, 2026-12-21 |
+| trim span and step, drawn first stage (Q/I path gain - 1, both halves) | code 0 <= -3%, code 15 >= +3%, each step 0.3-0.5% (project's rows) | code 0 -3.83% tt, -3.77 to -3.91% over the corners; code 15 +3.31% tt, +3.26 to +3.37%; code 8 -0.036% tt; steps 0.455-0.480% tt, 0.449-0.490% over the corners | trim_fe, extracted, signoff run of signoff/baciq_fe.toml, 2026-12-21 |
 | capacitor pair mismatch, 8 samples (exchange, DAC, stage-2 sampling) | (for the model) | stage-1 exchange -0.052 to +0.066%; DAC1 -0.079 to +0.190%; stage-2 exchange -0.153 to +0.064%; DAC2 -0.247 to +0.478%; C_a2 -0.140 to +0.157% | capmm, same runs |
 | first stage's cubic error: the -3f product of a -6 dBFS complex tone (DC, four points) | | -125 dBc at tt, at the simulator's accuracy; -90 dBc ss_cold | cubic, signoff sim, 2026-12-20, before the OTAs' triode Miller zero (`make cubic`) |
 | select gap (retimed selects to the phases they gate) | >= 1 ns (project's row) | 1.64 ns at tt; 1.36 ns ff_hot, the worst | clkgen, the CI run |
 | phase non-overlap | >= 1 ns (plan) | 1.26 ns at tt; 1.12 ns ff_hot; 0.97 ns at the crossed corner ss, 1.32 V, -40 C | clkgen, the CI run; make crossed (docs/notes/crossed-corners.md) |
 | clock generator current with its switch loads | | 126 uA at tt; 153 uA ff_hot | clkgen, the CI run |
-| drawn first stage: drc, lvs; wiring; area | 0 errors, match | 0 errors, match; summing nodes 251-292 fF of wiring each; 588.9 x 381.5 um, 224,669 um2 | signoff/baciq_fe.toml, extracted, the CI run |
-| first-stage settling on the extraction (settle_fe) | <= 0.1% | 0.010% tt, 0.011% ss_cold, 0.012% ss_hot, 0.076% ff_hot (0.089% with the CMFB settled over 13 periods) | settle_fe, extracted, signoff sim at each corner, 2026-12-21, and the CI run (docs/notes/layout-fe-settling.md) |
+| drawn first stage: drc, lvs; wiring; area | 0 errors, match | 0 errors, match; summing nodes 251-281 fF of wiring each; 603.4 x 381.5 um, 230,193 um2 | signoff run of signoff/baciq_fe.toml, extracted, 2026-12-21 |
+| first-stage settling on the extraction (settle_fe) | <= 0.1% | 0.013% tt, 0.011% ss_cold, 0.012% ss_hot, 0.077% ff_hot | settle_fe, extracted, signoff run of signoff/baciq_fe.toml, 2026-12-21 (docs/notes/layout-fe-settling.md) |
 
 ## Curves
 
@@ -91,6 +93,14 @@ side's tied code, is the best; each step of 0.43% moves the image by the I/Q err
 
 The first stage as drawn by layout/baciq_fe.py (`python3 layout/baciq_fe_png.py`): the input column (I above the
 centre line, Q below) beside halves A (above) and B (below).
+
+![The Q input pair and its trim arrays](baciq_fe_trim.png)
+
+The Q input capacitors (the centre row, cut at the top) and their trim arrays (`python3 layout/baciq_fe_png.py
+build/gds/baciq_fe.gds docs/baciq_fe_trim.png 28,-40,74,-6`): each array is two columns of MIM units, bit 3 in the
+left one and bits 2, 1, 0 in the right one (bit 0 farthest from the capacitor), each unit on its own Metal5 bottom
+plate with one TopMetal1 strap to the bus beside its column; the buses join the main capacitor's top plate, and each
+bit leaves by a Metal4 stub under its column toward the switch row.
 
 ![The first integrator's sigma = -1 step](settle_step.png)
 

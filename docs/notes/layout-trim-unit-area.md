@@ -7,7 +7,7 @@ Cause: baciq_trim's unit is a cap_cmim of 1.14 x 1.14 um (xschem/baciq_trim.sch)
 1.14 um as the smallest side (Wmin, Lmin), but the deck's MIM.f asks for 1.30 um2 per device, which a 1.14 um square
 misses by 0.0004 um2.
 
-Fix in the layout: each unit is drawn 1.14 x 1.145 um (1.3053 um2, +0.44% area, +0.22% perimeter), inside lvs's 1%
-on area and perimeter; DRC is then clean. The schematic still says 1.14 x 1.14: its unit (2.13 fF) and the iqcap
-bench's trim steps are 0.44% smaller than what is drawn. Open: the schematic's unit should become 1.14 x 1.145 um
-(or the sizes the trim plan wants above 1.30 um2), and iqcap rerun on it.
+Fix: each unit is 1.14 x 1.145 um (1.3053 um2, +0.44% area, +0.22% perimeter), in the layout and in
+xschem/baciq_trim.sch (2.14 fF); DRC is then clean. iqcap on that schematic at tt (nominal, 2026-12-21): -3.40% to
++2.98% of C_inI in 0.425% steps. The drawn unit's top-plate metal adds about 0.25 fF
+(docs/notes/layout-trim-off-bits.md).
