@@ -339,9 +339,11 @@ testmodes: all
 # The datasheet's model curves (python3 -m baciq.model_curves): the model bench at the typical corner, nominal and
 # two mismatch samples, then, with the block-run parameters of sample 1, SNDR against input amplitude and image
 # rejection against the trim code; the PNGs are copied to docs/ (generated here, committed with this generator).
+# signoff sim exits non-zero when a row is missed (model_sndr is, at every corner), so its verdict is not this target's:
+# the next step fails on its own where the run left no parameters.
 .PHONY: model-curves
 model-curves: all
-	signoff sim signoff/baciq.toml model --corner tt --samples 2 --out build/model_curves/run
+	-signoff sim signoff/baciq.toml model --corner tt --samples 2 --out build/model_curves/run
 	python3 -m baciq.model_curves build/model_curves/run/spec/model/tt_sample_1/model_params.txt build/model_curves
 	cp build/model_curves/model_sndr_amplitude.png build/model_curves/model_image_code.png docs/
 

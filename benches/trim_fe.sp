@@ -9,9 +9,9 @@ Baciq drawn first stage trim: the Q path's charge gain over the I path's at the 
 * or half B's summing nodes); ICM and P1E open. A continuous path from pin to summing node moves the same charge per
 * volt as the sampled one does between Phi1 (input plate on the pin) and Phi2 (input plate on VCMI): the transfer
 * capacitance between the input plate's net and the summing node, with any node of the path that no switch holds
-* dividing as it does between the two phases. The four summing nodes are held at VCMX by
-* behavioural conductances of 0.1 S from the bench (BS* below: a virtual ground for the measurement; a node's own
-* admittance at 1 MHz, about 6 uS a pF, is under 1e-4 of it), and the current each takes is the charge per second: C = |g v(node)| / (2 pi f v).
+* dividing as it does between the two phases. The four summing nodes are held at VCMX by behavioural conductances
+* of 0.1 S from the bench (BS* below: a virtual ground for the measurement; a node's own admittance at 1 MHz, about
+* 6 uS a pF, is under 1e-4 of it), and the current each takes is the charge per second: C = |g v(node)| / (2 pi f v).
 * The OTAs and the DAC hang on those nodes and take none of it. Every other capacitor plate of the stage has a DC
 * path, so that the operating point is solved directly (with C1 in an OTA's feedback and C2 floating it failed gmin
 * and source stepping and took 28 CPU-seconds as a transient: hand run, 2026-12-21): C1 and C2 of each half on

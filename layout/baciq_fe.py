@@ -296,13 +296,15 @@ def keep(b):
 
 def trim_block(fr, x, y, nbits, ch):
     """The 15 trim units of baciq_trim above the main capacitor, x at its left edge and y at the bottom of the units.
-    Two columns 3.3 um apart in y (TopMetal1 straps need 1.64 um of space): bit 3 in the left column, bits 2, 1 and 0
-    in the right one (bit 0 at the top, so that the smallest bit's exit is the shortest; its foot is empty). Each unit is the PCell's MIM with its own Metal5 bottom plate (0.6
-    um around the MIM, MIM.c) and one TopMetal1 strap, 1.64 um wide (TM1.a), from its top plate out to a TopMetal1 bus
-    beside the column (left of the left column, right of the right one); the buses run down to the main capacitor's
-    top plate. So every unit has the same top-plate metal over its own bottom plate, and no top-plate metal lies over
-    the gaps between units: the bits keep their binary weights. The units of a bit join by Metal5 bridges across those
-    gaps; each bit leaves by Via4 and a Metal4 stub that runs up under its column's bottom plates."""
+    Two columns of units on a 3.3 um row pitch (TopMetal1 straps need 1.64 um of space, TM1.b): bit 3 in the left
+    column, bits 2, 1 and 0 in the right one, bit 0 the farthest from the capacitor so that the smallest bit's exit
+    is the shortest (the right column's first place is empty). Each unit is the PCell's MIM with its own Metal5
+    bottom plate (0.6 um around the MIM, MIM.c) and one TopMetal1 strap, 1.64 um wide (TM1.a), from its top plate to
+    a TopMetal1 bus beside the column (left of the left column, right of the right one), 1.5 um from the bottom
+    plates; the buses run down to the main capacitor's top plate. So every unit has the same top-plate metal over its
+    own bottom plate, and no top-plate metal lies over the gaps between units: the bits keep their binary weights.
+    The units of a bit join by Metal5 bridges across those gaps; each bit leaves by Via4 and a Metal4 stub that runs
+    under its column's bottom plates toward the channel."""
     cell = D.pcell('cmim', w=um(UNIT / 1000), l=um(UNIT_L / 1000))
     PY, HS = 3300, 820                     # row pitch; half the strap width
     xl, xr = x + 3900, x + 7240            # MIM left edges of the two columns (rings 1.0 um apart)

@@ -139,7 +139,7 @@ T {Measured on this schematic (AC, 1 MHz; no extraction; hand run): C(A-B) = cod
 T {Off level: MTOk (NMOS 0.5u/0.13u, gate TkB) holds an off bit's bottom plates on VSS, so an off unit is a capacitor from B to ground and takes no charge from A,} -240 185 0 0 0.25 0.25 {}
 T {whatever couples to its node in the layout (1.5-2.2 kOhm over the corners: under 0.1 ns on the node's 20-40 fF, against a 30 ns phase). B carries the whole array, 32.1 fF tt, at every code.} -240 210 0 0 0.25 0.25 {}
 T {On A: the switches' and ties' junctions, 9.3 fF at code 0; at code 15 the on units too, 57.6 fF (30.5 fF at code 8).} -240 235 0 0 0.25 0.25 {}
-T {Drawn (layout/baciq_fe.py), each unit's top-plate strap over its own bottom plate adds about 0.26 fF: 0.46-0.48% steps extracted (bench trim_fe).} -240 260 0 0 0.25 0.25 {}
+T {Drawn (layout/baciq_fe.py), each unit's top-plate strap over its own bottom plate adds about 0.25 fF: 0.45-0.49% steps extracted (bench trim_fe).} -240 260 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -280 0 0 {name=MTO0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 -280 0 0 {name=l200 lab=t0b}
 C {lab_pin.sym} 320 -310 0 0 {name=l201 lab=n0}

@@ -23,23 +23,23 @@ Figures of the schematic (transistor runs, one ngspice thread each), of the draw
 named, of the real-number model, and of the reference loop (Python). "The CI run" is a run of .ci/run on a clean
 clone beside the shared folder, with an empty HOME (`signoff run` of signoff/baciq.toml, every bench at tt,
 ss_cold, ss_hot and ff_hot, 8 mismatch samples where a row asks, and the planted faults; and of
-signoff/baciq_fe.toml, the drawn first stage): commit 3813a4b, 2026-12-21, about 109 minutes on this project's
+signoff/baciq_fe.toml, the drawn first stage): commit c583533, 2026-12-21, about 54 minutes on this project's
 eight-core machine, exit 0 (signoff/baciq.toml SIGNOFF OPEN with only model_sndr failing, signoff/baciq_fe.toml
-SIGNOFF PASS); the four whole modulator runs took 98.3 (ss_cold), 100.1 (ff_hot), 100.4 (tt) and 101.7 (ss_hot)
-CPU-minutes, and the whole sign-off 485 CPU-minutes (docs/ci-budget.md lists every run). The model's figures are
-also those of `signoff sim` of the model bench at the four corners with 8 samples (2026-12-20), which the CI run
-repeats. signoff/pending lists every row not met or not built;
+SIGNOFF PASS); the four whole modulator runs took 51.3 (ss_cold), 51.5 (tt), 52.1 (ff_hot) and 53.1 (ss_hot)
+CPU-minutes, and the whole sign-off 257 CPU-minutes (docs/ci-budget.md lists every run; every run took a third to
+a half of its time in the CI run of 3813a4b, unchanged benches too: the machine). signoff/pending lists every row
+not met or not built;
 docs/datasheet.md has the full table.
 
 | figure | limit | value | run, corner, source |
 |---|---|---|---|
-| transistor modulator SNDR, -6 dBFS tone at 4.125 MHz, 288 cycles, last 256 analysed (function_tt) | >= 40 dB | 50.34 dB at tt | modulator, schematic, the CI run |
-| transistor modulator tone | (-6 dBFS applied) | -8.135 dBFS at tt (-8.135 to -8.138 dBFS at the four corners) | same run |
-| supply power, VDD through the pad's 0.5 Ohm, analysed samples (power) | <= 4.5 mW | 2.87 mW at tt (2.24 mW ss_cold, 2.38 mW ss_hot, 3.52 mW ff_hot); references 11.3 uA each, bias pin 3.9 uW | same run |
-| modulator SNDR at every corner (function) | >= 40 dB | 50.34 dB tt, 52.67 dB ss_cold, 55.15 dB ss_hot, 50.44 dB ff_hot (the earlier deck, whose input sources' DC levels were plain numbers: 55.16, 51.08, 55.56, 49.72 dB; docs/notes/modulator-record-sensitivity.md) | modulator, schematic, same run |
-| modulator run time, one thread | <= 20 CPU-minutes a corner (plan) | 98.3-101.7 CPU-minutes a whole run (the step guard takes about 23% more Newton iterations) | the CI run (docs/ci-budget.md, docs/notes/modulator-run-time.md); missed |
-| drawn first stage: drc, lvs, pex; area | 0 errors, match | 0 errors, match; 603.4 x 381.5 um, 230,193 um2 | signoff run of signoff/baciq_fe.toml, extracted, 2026-12-21 |
-| first-stage settling on the extraction (settle_fe) | <= 0.1% | 0.013% tt, 0.011% ss_cold, 0.012% ss_hot, 0.077% ff_hot | settle_fe, extracted, signoff run of signoff/baciq_fe.toml, 2026-12-21 (docs/notes/layout-fe-settling.md) |
+| transistor modulator SNDR, -6 dBFS tone at 4.125 MHz, 288 cycles, last 256 analysed (function_tt) | >= 40 dB | 45.50 dB at tt | modulator, schematic, the CI run |
+| transistor modulator tone | (-6 dBFS applied) | -8.140 dBFS at tt (-8.128 to -8.140 dBFS at the four corners) | same run |
+| supply power, VDD through the pad's 0.5 Ohm, analysed samples (power) | <= 4.5 mW | 2.88 mW at tt (2.24 mW ss_cold, 2.38 mW ss_hot, 3.52 mW ff_hot); references 11.3 uA each, bias pin 3.9 uW | same run |
+| modulator SNDR at every corner (function) | >= 40 dB | 45.50 dB tt, 51.78 dB ss_cold, 52.15 dB ss_hot, 54.58 dB ff_hot (one 256-sample record a corner: such a record's figure spreads by several dB, docs/notes/modulator-record-sensitivity.md) | modulator, schematic, same run |
+| modulator run time, one thread | <= 20 CPU-minutes a corner (plan) | 51.3-53.1 CPU-minutes a whole run (98.3-101.7 in the CI run of 3813a4b, where every run, unchanged benches too, took about twice as long; the step guard takes about 23% more Newton iterations) | the CI run (docs/ci-budget.md, docs/notes/modulator-run-time.md); missed |
+| drawn first stage: drc, lvs, pex; area | 0 errors, match | 0 errors, match; 603.4 x 381.5 um, 230,193 um2 | signoff run of signoff/baciq_fe.toml, extracted, 2026-12-21, and the CI run |
+| first-stage settling on the extraction (settle_fe) | <= 0.1% | 0.013% tt, 0.011% ss_cold, 0.012% ss_hot, 0.077% ff_hot | settle_fe, extracted, signoff run of signoff/baciq_fe.toml, 2026-12-21, and the CI run (docs/notes/layout-fe-settling.md) |
 | trim on the drawn first stage: Q/I path gain - 1 at codes 0 and 15, each step (trim_span_low, trim_span_high, trim_step_max, trim_step_min) | <= -3% and >= +3%; steps 0.3-0.5% (0.4% within a quarter) | -3.83% and +3.31% at tt (-3.77 to -3.91%, +3.26 to +3.37% over the corners); steps 0.455-0.480% at tt, 0.449-0.490% over the corners; code 8 -0.036% | trim_fe, extracted, same run (docs/notes/layout-trim-off-bits.md) |
 | OTA phase margin, DM, both phases (ota_pm) | >= 55 deg | 63.6 deg at tt; 62.2 deg at ff_hot, the worst of four corners (OTA1 in Phi1); 56.3 deg at the worst crossed corner (ss, 1.08 V, 85 C, bcs passives) | ota_stb, schematic, the CI run; make crossed (docs/notes/crossed-corners.md, before the OTAs' triode Miller zero) |
 | OTA phase margin, CM (ota_cm_pm) | >= 55 deg | 99.6 deg at tt; 96.3 deg at ss_cold, the worst | ota_stb, the CI run |
@@ -47,27 +47,28 @@ docs/datasheet.md has the full table.
 | select gap (project's row) | >= 1 ns | 1.64 ns at tt; 1.36 ns at ff_hot, the worst | clkgen, schematic, the CI run |
 | comparator decision at 1 mV (project's row) | <= 2 ns | 1.01 ns at tt; 1.62 ns at ss_hot, the worst | cmp, schematic, the CI run |
 | comparator offset, worst of 8 mismatch samples (project's row) | <= 10 mV | 5.97 mV at ff_hot; 4.2 mV at tt | cmpos, schematic, the CI run (8 samples a corner) |
-| trim steps to spare, worst of 8 samples (project's row) | >= 1 | 7 (code 8 best in every sample; pre-trim I/Q error -0.041 to +0.069%) | iqcap, schematic, signoff sim at the four corners with 8 samples, 2026-12-21 |
+| trim steps to spare, worst of 8 samples (project's row) | >= 1 | 7 (code 8 best in every sample; pre-trim I/Q error -0.041 to +0.069%) | iqcap, schematic, the CI run |
 | first stage's cubic error, -3f product of a -6 dBFS complex tone | (none; for the model) | -125 dBc at tt (at the simulator's accuracy); -90 dBc at ss_cold, the worst of four corners | cubic, schematic (signoff sim, 2026-12-20, before the OTAs' triode Miller zero; now `make cubic`) |
-| SNDR at -6 dBFS, worst record (model_sndr) | >= 56 dB, model | 51.42 dB tt, 51.75 ss_cold, 51.32 ss_hot, 50.26 dB ff_hot (the worst); best of three recorded attempts 52.05 dB (reference loop) | model bench, nominal at each corner; missed after three attempts (docs/notes/model-sndr-search.md) |
-| image rejection after trim, worst of 8 mismatch samples (model_image) | >= 54 dB, model | 62.39 dB (ss_hot); 62.67 dB at tt; the trim search keeps code 8 in every sample | model bench, 8 samples at each corner |
-| image rejection before trim (model_image_untrimmed, stretch) | (printed) | 62.39-78.89 dB over the samples and corners (equal to the trimmed figure: code 8 is the search's choice in every sample) | same runs |
-| image rejection after trim reaches 60 dB (model_image_60, stretch) | >= 60 dB | 62.39 dB worst | same runs |
-| swapped loop's SNDR over the frozen loop's, Table 1 mismatches (model_swap_advantage, stretch) | >= 6 dB | 3.94 dB tt, 5.45 ss_cold, 4.62 ss_hot, 3.48 dB ff_hot: missed (stretch) | model bench, nominal |
-| tone, model (model_tone) and its agreement with the transistor run (goal tone_agreement_db) | <= 0.5 dB apart at tt | -8.188 dBFS against -8.135 dBFS: 0.053 dB | model bench and modulator at tt |
+| SNDR at -6 dBFS, worst record (model_sndr) | >= 56 dB, model | 51.76 dB tt, 51.76 ss_cold, 51.18 ss_hot, 50.60 dB ff_hot (the worst); best of three recorded attempts 52.05 dB (reference loop) | model bench, nominal at each corner, the CI run; missed after three attempts (docs/notes/model-sndr-search.md) |
+| image rejection after trim, worst of 8 mismatch samples (model_image) | >= 54 dB, model | 67.14 dB (tt); 68.25 ss_cold, 67.48 ss_hot, 70.46 dB ff_hot; the trim search keeps code 8 in every sample | model bench, 8 samples at each corner, the CI run |
+| image rejection before trim (model_image_untrimmed, stretch) | (printed) | 67.14-78.95 dB over the samples and corners (equal to the trimmed figure: code 8 is the search's choice in every sample) | same runs |
+| image rejection after trim reaches 60 dB (model_image_60, stretch) | >= 60 dB | 67.14 dB worst | same runs |
+| swapped loop's SNDR over the frozen loop's, Table 1 mismatches (model_swap_advantage, stretch) | >= 6 dB | 3.73 dB tt, 5.06 ss_cold, 4.94 ss_hot, 4.58 dB ff_hot: missed (stretch) | model bench, nominal, the CI run |
+| tone, model (model_tone) and its agreement with the transistor run (goal tone_agreement_db) | <= 0.5 dB apart at tt | -8.188 dBFS against -8.140 dBFS: 0.048 dB | model bench and modulator at tt, the CI run |
 | model's tone at the designed gain (project's row model_gain; its capacitor-slip fault) | -8.21 dBFS +- 0.5 dB at tt | -8.188 dBFS; half A's DAC1 side typed 16.42 um for 14.62 um reads -9.13 dBFS and is caught | model bench at tt; the fault tests/faults/model_dac1_side.patch |
 | sequencer logic bench and reset test (logic_bench, logic_reset) | 0 failures, 0 unknown outputs | 0 of 49,152 checks failed and 0 unknown outputs, on the RTL and on the cell netlist; both sequencer faults caught | logic (Icarus), the CI run |
 | sequencer through the kit's OpenROAD flow, slow and fast corners, 5% derate (flow_*) | 0 violations, slack >= 0 | 0 violations; setup slack 14.71 ns (slow), hold slack 0.206 ns (fast); 38 cells | flow (ORFS, ihp-sg13g2), the CI run |
-| idle channel (TEST 11): largest in-band tone (project's row idle_tone) | <= -60 dBFS | -62.77 dBFS | make testmodes, transistor modulator, schematic, tt (docs/notes/test-modes.md) |
+| idle channel (TEST 11): largest in-band tone (project's row idle_tone) | <= -60 dBFS | -62.77 dBFS | make testmodes, transistor modulator, schematic, tt, 2026-12-21, before the trim's off-bit ties (docs/notes/test-modes.md) |
 | frozen roles with a DC input (TEST 01, 10): each half's gain and offset read back | gain a1/b1 = 0.775 | half A 0.781, half B 0.766; offsets 0 and 0.004 full scale | same runs |
 | comparator offset budget | | 10 mV (10 mV costs 0.6 dB of the worst record, 15 mV 1.6 dB) | python3 -m baciq.offset_budget (the swapped loop with offsets added, 12 records) |
 
-The spectrum of OUTI + j OUTQ at tt, the worst corner in the CI run (50.34 dB; the last 256 of 288 samples, periodic
+The spectrum of OUTI + j OUTQ at tt, the worst corner in the CI run (45.50 dB; the last 256 of 288 samples, periodic
 Hann window; schematic; drawn by python3 -m baciq.post_modulator in the CI run and copied here): the tone at
-+4.125 MHz, the noise shaped to a notch at +4 MHz. Beside it ff_hot (50.44 dB), the next worst.
++4.125 MHz, the noise shaped to a notch at +4 MHz, the in-band error at the band's edges. Beside it ss_cold
+(51.78 dB), the next worst.
 
 ![Spectrum of the transistor modulator at tt](docs/modulator_spectrum_tt.png)
-![Spectrum of the transistor modulator at ff_hot, the next worst](docs/modulator_spectrum_worst.png)
+![Spectrum of the transistor modulator at ss_cold, the next worst](docs/modulator_spectrum_worst.png)
 
 Whole runs finish at every corner since the deck holds ngspice's time step short in the windows around each clock
 edge: ngspice cannot recover from one failed Newton attempt with the kit's OSDI transistors (it retries from the
@@ -99,7 +100,8 @@ model-curves`): SNDR against input amplitude, and image rejection against the tr
 `make modulator` builds the netlists and runs `signoff sim signoff/baciq.toml modulator --corner tt`. It prints
 sndr_db, tone_dbfs and power_mw (VDD through the pad's 0.5 Ohm), with the reference currents and the bias pin's power
 beside them, and leaves the spectrum as spectrum.png and spectrum.txt in build/modulator_tt/spec/modulator/tt. One
-run takes about 100 CPU-minutes on one thread at tt. Other make targets: `make cubic` (the first stage's
+run took 51.5 CPU-minutes on one thread at tt in the CI run of c583533 (100.4 in that of 3813a4b, where every run took
+about twice as long). Other make targets: `make cubic` (the first stage's
 cubic error at four corners), `make crossed` (every block's short bench at the crossed corners),
 `make modulator-reltol` (the modulator at tt with reltol 1e-4, the check of the deck's tolerance: not run yet),
 `make layout` (the drawn first stage's GDS, its LVS schematic and the crossing check; part of `make`),
@@ -172,6 +174,6 @@ is docs/datasheet.md.
 
 model_sndr misses 56 dB after three recorded attempts (best 52.05 dB: this second-order one-bit loop does not reach
 it); the modulator does not yet run on the drawn first stage's extraction, and the first stage's layout is a first cut (whole capacitors, no shields, long summing-node
-wiring); the modulator's run time (about 100 CPU-minutes a corner) is five times its plan. Each stands in
+wiring); the modulator's run time (51-53 CPU-minutes a corner in the CI run of c583533) is two and a half times its plan. Each stands in
 signoff/pending with its reason and figure, with the project's own open cases (the model's settling formula, its
 cubic term at ss_cold, the image rows' blindness to the layout, the tolerance check).

@@ -55,3 +55,9 @@ Newton iterations a cycle, most of them in the windows after each clock edge, wh
 the phase sequence steps; the switches (half of the analog transistors, kept as transmission gates as the
 specification asks) and the trim arrays' static switches are evaluated at every iteration like the rest. ngspice
 evaluates every OSDI device at every iteration (no bypass).
+
+In the CI run of commit c583533 (2026-12-21; the trim's off-bit ties add 16 transistors to about 1,220) the four
+whole runs took 51.3-53.1 minutes each (docs/ci-budget.md), where the CI run of 3813a4b took 98.3-101.7; every other
+run of that CI run took a third to a half of its earlier time too, the clock generator's bench, which no change
+touched, among them (0.86 against 2.75 minutes at tt): the machine that ran it, not the deck. Still past the plan's
+20.
