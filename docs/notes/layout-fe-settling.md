@@ -96,5 +96,5 @@ is the next thing to find, with the hand runs above (zeroing groups of OTA nets)
 bench's start pins each CMFB at its ideal equilibrium rather than its real one (settle-fe-warm-up.md), so with
 nw = 3 the figures carry up to about 0.06% (ff_hot) of warm-up at that note's 0.002% a mV. VC1 keeps 6.8 and 6.9
 fF to UA and UB, from neither their tracks nor their jumpers (now apart); where (the S6 switches' own stubs, the
-capacitor row) was not traced. The layout plot (docs/baciq_fe_layout.png) was not redrawn: the change is in the
-order of tracks, below its scale.
+capacitor row) was not traced. The change is in the order of tracks, below the scale of the layout plot
+(docs/baciq_fe_layout.png).
