@@ -37,7 +37,7 @@ the clean-clone run of .ci/run listed in docs/ci-budget.md.
 | R4 power-tool-row | The power row is judged as any other: no 'tool:' row for it in signoff/pending, since the figure is the supply's own and positive. | done: power met at tt, no 'tool:' reason |
 | R5 solver-tolerance | `make modulator-reltol` runs the deck at tt with reltol 1e-4 in place of its 2e-3 (build/modulator_reltol). | pending: not run yet (about three times the deck's CPU time, several hours on one thread); the deck's tolerance stands unchecked against it |
 | R6 no-mismatch | Benches iqcap, capmm, cmpos, otaos with the kit's mismatch libraries, 8 fixed seeds at each corner, every unit its own instance (docs/notes/mismatch-draws.md); rows trim_cover (at least one trim step to spare) and cmp_offset (within 10 mV: python3 -m baciq.offset_budget, the swapped loop with comparator offsets added: +-10 mV keeps the worst record within 1 dB, 15 mV costs 1.6 dB), stretch rows printing the capacitor pairs' and OTA1's figures for the model. | met: trim_cover 7 steps to spare in all 32 samples (code 8 best in each); cmp_offset 5.97 mV worst (ff_hot) after the comparator's redesign, where the first comparator reached 26.4 mV; the CI run (8 samples a corner) |
-| R7 drawn-block-sign-off | layout/baciq_fe.py draws the first stage with the kit's PCells and plain shapes (`make layout`; docs/baciq_fe_layout.png, docs/notes/layout-fe-first-cut.md); signoff/baciq_fe.toml (kind analog, the locked baciq_fe.limits.toml included) holds its drc, lvs and pex, the layout fault tests/faults/fe_missing_cap_via.patch (caught by lvs) and its one row, settle_fe on the extraction (benches/settle_fe.sp); layout/crossing_check.py traces the I and Q input nets on the GDS and finds no overlap, and tests/test_layout_crossing.py plants a crossing that it catches. | partly met: drc clean, lvs matched, pex run, fault caught, no crossing (signoff run of signoff/baciq_fe.toml, 2026-12-20); settle_fe on the extraction, started from an operating point with each CMFB at its equilibrium, missed at ss_cold (0.143%) and ss_hot (0.102%) on the first cut; the cause was the coupling of OTA1's first-stage CMFB control net VC1 to the CMFBs' switched plates (36.5 fF; zeroing it in the extraction gave 0.020%), and with VC and VC1 guarded between supply and bias tracks it reads 0.010% tt, 0.011% ss_cold, 0.012% ss_hot and 0.076% ff_hot (signoff sim at each corner, 2026-12-21, extracted; docs/notes/layout-fe-settling.md): met, with ff_hot's margin thin (0.089% with the CMFB settled over 13 periods); still open: the first cut's capacitors are whole devices (common centroid only along a row), no shields, 251-281 fF of wiring on the summing nodes (signoff run of signoff/baciq_fe.toml, 2026-12-21), and baciq_fe is not yet a cell of signoff/baciq.toml, so the modulator has not run on the extraction (signoff/pending: baciq_fe:spec:settle_fe, fe-layout) |
+| R7 drawn-block-sign-off | layout/baciq_fe.py draws the first stage with the kit's PCells and plain shapes (`make layout`; docs/baciq_fe_layout.png, docs/notes/layout-fe-first-cut.md); signoff/baciq_fe.toml (kind analog, the locked baciq_fe.limits.toml included) holds its drc, lvs and pex, the layout fault tests/faults/fe_missing_cap_via.patch (caught by lvs) and its rows on the block alone, settle_fe (benches/settle_fe.sp) and the trim's span and steps (benches/trim_fe.sp) on the extraction; layout/crossing_check.py traces the I and Q input nets on the GDS and finds no overlap, and tests/test_layout_crossing.py plants a crossing that it catches. | partly met: drc clean, lvs matched, pex run, the layout fault caught, no crossing, settle_fe on the extraction 0.013% tt, 0.011% ss_cold, 0.012% ss_hot, 0.077% ff_hot, and the trim on the extraction within its rows (the CI run of commit c583533, 2026-12-21; docs/notes/layout-fe-settling.md, layout-trim-off-bits.md); still open: the first cut's capacitors are whole devices (common centroid only along a row), no shields, 251-281 fF of wiring on the summing nodes, ff_hot's settling margin thin (0.089% with the CMFB settled over 13 periods on the earlier cut), and baciq_fe is not yet a cell of signoff/baciq.toml, so the modulator has not run on the extraction (signoff/pending: fe-layout) |
 | R8 model-sndr-limit | Three recorded attempts (docs/notes/model-sndr-search.md): the coefficient search on the reference loop; the model at its worst corner; a search of the loop's coefficients with the OTAs' measured output range and the model's noise estimate. | missed: 52.05 dB (reference loop), 50.26 dB at ff_hot (model, nominal; 50.26-51.75 dB over the corners, signoff sim of the model bench at the four corners with 8 mismatch samples, 2026-12-20; 50.60-51.76 dB in the CI run of commit c583533), and the third attempt's figure in the note; listed with its best figure (signoff/pending) |
 | R9 model-fault-target | The project's row model_gain: the model's tone for the -6 dBFS input within 0.5 dB of the loop's designed gain (-8.21 dBFS) at tt alone; tests/faults/model_dac1_side.patch (half A's DAC1 side typed 16.42 um for 14.62 um in spice/baciq_fe.spice, whose sizes the model's block runs read) moves it. | met: -8.188 dBFS at tt; the fault reads -9.13 dBFS and is caught (signoff sim of the model in a patched copy, 2026-12-20; the CI run's fault pass) |
 | R10 cpu-budget | docs/ci-budget.md lists every run of the CI run's `signoff run` of both configurations with its minutes (python3 -m baciq.cpu_table); the cubic bench left the configuration for `make cubic`; settle is one run at a 250 ps maximum step (R11), ota_stb six sweeps (docs/notes/ota-stb-run-time.md), clkgen four samples at a 1 ns maximum step. | missed: in the CI run of commit c583533 (2026-12-21) the four whole modulator runs took 51.3-53.1 minutes each, everything else of signoff/baciq.toml 28.1 (the model's 36 runs 13.0 of them) and the drawn first stage's configuration 20.8: 257 in all against 200; the modulator alone is past it (case-modulator-cpu in signoff/pending) |
