@@ -44,7 +44,7 @@ def main(src, dst, window=None):
     b = top.bbox()
     if window:
         x0, y0, x1, y1 = window
-        title = 'baciq_fe: the Q input pair and its trim arrays (x %g to %g um, y %g to %g um)' % (x0, x1, y0, y1)
+        title = 'baciq_fe, window x %g to %g um, y %g to %g um' % (x0, x1, y0, y1)
     else:
         x0, y0, x1, y1 = b.left * ly.dbu - 5, b.bottom * ly.dbu - 5, b.right * ly.dbu + 5, b.top * ly.dbu + 5
         title = 'baciq_fe first cut: input column (I above, Q below) beside halves A (above) and B (below)'
