@@ -6,7 +6,7 @@ LEAVES := baciq_ota1 baciq_ota2 baciq_cmp baciq_tg baciq_bias baciq_clkgen baciq
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(LEAVES))
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists seq test pytest signoff modulator modulator-reltol cubic crossed clean flow logic
+.PHONY: all netlists seq test pytest signoff modulator modulator-reltol cubic crossed ota-crossings clean flow logic
 all: netlists seq layout
 
 netlists: $(NETLISTS)
@@ -249,6 +249,16 @@ crossed: netlists
 	@{ date -u '+%F %T UTC'; git log -1 --format=%h; md5sum build/xschem/baciq_clkgen.spice build/xschem/baciq_cmp.spice; } \
 	  | tee build/crossed/clocked.version
 	signoff sim build/crossed/crossed.toml clkgen cmp -j $(CROSSED_JOBS) --out build/crossed/clocked
+
+# The OTAs' loops at every crossing of the specification's supply (1.08, 1.32 V) and temperature (-40, 85 C) with
+# typical, slow and fast transistors, each with the passives of its locked corner (tt typical, ss_hot wcs, ff_hot bcs):
+# ota_stb through --at on signoff/baciq.toml, twelve runs, of which ss_hot at 1.08 V, 85 C and -40 C and ff_hot at
+# 1.32 V, 85 C repeat the locked ss_hot, ss_cold and ff_hot. CI runs only the crossing ff, 1.32 V, -40 C (row
+# ota_pm_ff_cold_hv); the figures of this target are in docs/notes/crossed-corners.md. About 5 CPU-minutes.
+OTA_CROSS_JOBS ?= 4
+ota-crossings: netlists
+	signoff sim signoff/baciq.toml ota_stb --corner tt,ss_hot,ff_hot --at vdd=1.08,1.32 --at temp=-40,85 \
+	  -j $(OTA_CROSS_JOBS) --out build/ota_crossings
 
 clean:
 	rm -rf build
