@@ -139,6 +139,14 @@ class Channel:
         self.stubs.append((net, layer, x, y_from))
 
 
+def move_after(ch, nets, after):
+    """Put the tracks of `nets` right after net `after`'s (at the inner edge when after is None), the order of
+    the others kept."""
+    rest = [n for n in ch.nets if n not in nets]
+    k = 0 if after is None else rest.index(after) + 1
+    ch.nets = rest[:k] + [n for n in nets if n in ch.nets] + rest[k:]
+
+
 # ------------------------------------------------------------------ device rows
 def mos_geometry(cell):
     """Columns (S/D Metal1 centres), gate stripes and Activ height of a MOS PCell."""
@@ -471,7 +479,7 @@ def half(fr, h):
         ('n', 6.0, 0.5, 2, 'VSS', n('VC1'), n('GB')), ('n', 6.0, 0.5, 2, 'VSS', n('VC1'), n('GA')),
         ('n', 25.0, 0.5, 5, 'VSS', n('VC'), OP), ('n', 25.0, 0.5, 5, 'VSS', n('VC'), ON),
         ('n', 25.0, 0.5, 5, 'VSS', n('VC'), ON), ('n', 25.0, 0.5, 5, 'VSS', n('VC'), OP),
-        ('n', 1.5, 0.5, 1, OP, 'VDD', n('ZA')), ('n', 1.5, 0.5, 1, ON, 'VDD', n('ZB')),
+        ('n', 3.0, 0.5, 1, OP, n('ZGA'), n('ZA')), ('n', 3.0, 0.5, 1, ON, n('ZGB'), n('ZB')),
         ('n', 0.5, 0.13, 1, 'VSS', 'P1', P1B), ('n', 0.5, 0.13, 1, 'VSS', 'P2', P2B),
     ]
     for s in 'AB':
@@ -481,6 +489,8 @@ def half(fr, h):
                    ('n', 0.5, 0.13, 1, 'VCMO', 'P2', B_), ('n', 0.5, 0.13, 1, O_, 'P1', B_),
                    ('n', 0.5, 0.13, 1, n('XR'), 'P2', U_), ('n', 0.5, 0.13, 1, n('VC1'), 'P1', U_),
                    ('n', 0.5, 0.13, 1, n('VXR'), 'P2', W_), ('n', 0.5, 0.13, 1, X_, 'P1', W_)]
+    # the nulling resistors' gate replicas (MZR), last in the row so that the tracks before them keep their order
+    nitems += [('n', 0.7, 0.5, 1, OP, n('ZGA'), n('ZGA')), ('n', 0.7, 0.5, 1, ON, n('ZGB'), n('ZGB'))]
     pitems = [
         ('p', 4.0, 0.26, 2, 'VDD', n('VBP'), n('VBP')), ('p', 1.0, 0.5, 1, 'VDD', n('VBPC'), n('VBPC')),
         ('p', 2.0, 0.26, 1, 'VDD', n('VBP'), n('VBNC')), ('p', 1.6, 0.26, 1, 'VDD', n('VXR'), n('VXR')),
@@ -496,6 +506,8 @@ def half(fr, h):
         ('p', 1.0, 0.13, 1, n('WA'), P2B, n('VXR')), ('p', 1.0, 0.13, 1, n('WA'), P1B, n('XA')),
         ('p', 1.0, 0.13, 1, n('WB'), P2B, n('VXR')), ('p', 1.0, 0.13, 1, n('WB'), P1B, n('XB')),
     ]
+    # their current sources (MPZ), last in the row likewise
+    pitems += [('p', 6.0, 0.26, 2, 'VDD', n('VBP'), n('ZGA')), ('p', 6.0, 0.26, 2, 'VDD', n('VBP'), n('ZGB'))]
     # The CMFB control nodes VC1 (first stage) and VC (output stage) are high-impedance nets held by small MIMs
     # (2 x 19 fF, 2 x 74 fF); a track of the CMFB's switched plates (UA, BA, WA, TA) beside them kicks them at every
     # phase edge with a charge that follows the outputs (VC1 beside UA and BA: 0.14% settling error at ss_cold
@@ -504,11 +516,19 @@ def half(fr, h):
     # input IBN, never VCMO, which carries the reset switches' charge; each guard track runs the whole length of
     # what it guards (docs/notes/layout-fe-settling.md).
     VC1, VC = n('VC1'), n('VC')
+    ZG = [n('ZGA'), n('ZGB')]
+    LATE.update(ZG)
     for name, its in (('otan' + h, with_taps(nitems)), ('otap' + h, with_taps(pitems))):
         r = Row(name, its)
         if name.startswith('otan'):
             r.g.isolate(['VDD', VC1, 'VSS', VC, IBN], {'VDD': [VC1], 'VSS': [VC1, VC]})
             r.sd.isolate([VC1, 'VSS', VC, 'VDD'], {'VSS': [VC1, VC], 'VDD': [VC]})
+            # ZG follows one output: its tracks go beside quiet nets and the rows, never beside the CMFBs' switched
+            # plates (beside WB, the last S/D track before the guards, 11 fF into the first-stage CMFB)
+            move_after(r.g, ZG, IBN)
+            move_after(r.sd, ZG, None)
+        else:
+            move_after(r.sd, ZG, 'VDD')
         r.g.place(fr, y)
         y += r.g.height()
         r.draw(fr.sub(y + 700), 0)
@@ -574,6 +594,9 @@ class Index:
         return False
 
 
+LATE = set()
+
+
 def route():
     """Stubs to tracks, then one Metal4 jumper between consecutive channels of each net (by y)."""
     m3, m4 = Index(), Index()
@@ -603,7 +626,10 @@ def route():
             m3.add((a - 200, y - TW // 2, b + 200, y + TW // 2), net)
     quiet = {n for ch in D.channels for nets in ch.guards.values() for n in nets}
     jumpers = 0
-    for net in sorted(where):
+    # the nets in LATE (the nulling resistors' gate nets) take their jumpers after all others: each jumper takes the
+    # nearest free x, so an earlier one moves the later ones, and a phase line's jumper that lands beside a CMFB
+    # net's moves that CMFB's rest point (docs/notes/ota-phi1-rz-supply.md)
+    for net in sorted(where, key=lambda n: (n in LATE, n)):
         chs = sorted(where[net], key=lambda c: c.track_y[net])
         for c1, c2 in zip(chs, chs[1:]):
             y1, y2 = c1.track_y[net], c2.track_y[net]
@@ -683,6 +709,7 @@ def labels(pref):
 def build():
     global D
     D = Drawing()
+    LATE.clear()
     # input column: the centre row of capacitors
     L = snap(17.95 * 1000)
     xs, x = {}, 3000

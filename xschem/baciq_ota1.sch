@@ -208,12 +208,17 @@ C {lab_pin.sym} 820 150 0 0 {name=lM8Bb lab=VSS}
 T {Stage 2. M6: 40u/0.26u, 25 x the VXR replica: 270 uA a side at tt, gm6 = 2.3 mS. The Phi1 loop (feedback 0.9) crosses
 at 250 MHz, where the feedback network's own switches already lag 20 deg; at 170 uA a side its margin fell by 6 deg.
 M7: 50u/0.5u, all under the output CMFB (VC); 0.5u keeps the VC node light (Vdsat 0.12 V, saturated at the 0.14 V edge).
-Cm = 440 fF (17.07 um square): GBW 270 MHz at tt, 206 MHz at ss_hot. Rz = MZ, an NMOS 1.5u/0.5u in triode, gate at VDD, between
-Cm's bottom plate and the output (at the output's 0.14-0.36 V it has 0.5-0.9 V of overdrive; on the X side, 0.44-0.81 V, it would
-be off at a corner). A poly resistor here stopped the modulator run on 'timestep too small' (docs/notes/modulator-timestep-too-small.md).
-Rz at OUT = 0.25 V: 1.5 kOhm at tt, 1.6k ss_cold, 2.6k ss_hot, 1.6k ff_hot (1.25k-3.6k over the window); 1.5 kOhm at tt is where the
-Phi1 margin peaks: a larger Rz pulls the Phi1 crossover out faster than its zero adds phase (2.3k: 54 deg at tt; 1.1k: 59 deg).
-L = 0.5u, not 0.13u: at the same W/L the short device's higher threshold gave 2.6 times the Rz at ss_cold, and 4 times over the window.} 1400 -700 0 0 0.25 0.25 {}
+Cm = 440 fF (17.07 um square): GBW 270 MHz at tt, 206 MHz at ss_hot. Rz = MZ, an NMOS 3u/0.5u in triode between Cm's bottom plate
+and the output, its gate ZG set by a replica: MZR (0.7u/0.5u, a diode) carries 15 uA (MPZ, 6u/0.26u off VBP, 1.5 x MB2) from ZG into
+the same output, so MZ has MZR's gate-source voltage at every output level, and Rz = (beta_MZR/beta_MZ)/gm_MZR, about 0.23/gm_MZR: it
+follows the mobility and threshold as gm does and not the supply. Rz at OUT = 0.25 V: 1.71 kOhm at tt, 1.59k ss_cold, 2.17k ss_hot,
+1.86k ff_hot, 1.33k at ff 1.32 V -40 C; at the window's edge, 0.36 V, about 11% more at ss_cold and ss_hot, where MPZ has
+0.1 V left. Gated from VDD instead, Rz fell to 0.93k at ff 1.32 V -40 C (Phi1 margin 53.4 deg there) and rose to 2.6k at ss_hot
+(docs/notes/ota-phi1-rz-supply.md). At 6u, with half the overdrive, MZ settled the first stage more slowly at ss_hot. Rz above
+about 2.2k (tt) pulls the Phi1 crossover out faster than its zero adds phase (the margin falls by 12 deg from 2.0k to 2.7k at tt).
+A poly resistor here stopped the modulator run on 'timestep too small' (docs/notes/modulator-timestep-too-small.md). L = 0.5u, not
+0.13u: at the same W/L the short device's higher threshold gave 2.6 times the Rz at ss_cold; MZR has MZ's length so that their
+thresholds match.} 1400 -700 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -400 0 0 {name=M6A l=0.26u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 -430 0 0 {name=lM6As lab=VDD}
 C {lab_pin.sym} 1380 -400 0 0 {name=lM6Ag lab=XA}
@@ -234,17 +239,37 @@ C {lab_pin.sym} 1920 120 0 0 {name=lM7Bd lab=OUTN}
 C {lab_pin.sym} 1880 150 0 0 {name=lM7Bg lab=VC}
 C {lab_pin.sym} 1920 180 0 0 {name=lM7Bs lab=VSS}
 C {lab_pin.sym} 1920 150 0 0 {name=lM7Bb lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1580 -250 0 0 {name=MZA l=0.5u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -250 0 0 {name=MPZA l=0.26u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1720 -280 0 0 {name=lMPZAs lab=VDD}
+C {lab_pin.sym} 1680 -250 0 0 {name=lMPZAg lab=VBP}
+C {lab_pin.sym} 1720 -220 0 0 {name=lMPZAd lab=ZGA}
+C {lab_pin.sym} 1720 -250 0 0 {name=lMPZAb lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -150 0 0 {name=MZRA l=0.5u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1720 -180 0 0 {name=lMZRAd lab=ZGA}
+C {lab_pin.sym} 1680 -150 0 0 {name=lMZRAg lab=ZGA}
+C {lab_pin.sym} 1720 -120 0 0 {name=lMZRAs lab=OUTP}
+C {lab_pin.sym} 1720 -150 0 0 {name=lMZRAb lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1580 -250 0 0 {name=MZA l=0.5u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1600 -280 0 0 {name=lMZAd lab=ZA}
-C {lab_pin.sym} 1560 -250 0 0 {name=lMZAg lab=VDD}
+C {lab_pin.sym} 1560 -250 0 0 {name=lMZAg lab=ZGA}
 C {lab_pin.sym} 1600 -220 0 0 {name=lMZAs lab=OUTP}
 C {lab_pin.sym} 1600 -250 0 0 {name=lMZAb lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1600 -50 0 0 {name=CMA model=cap_cmim w=17.07e-6 l=17.07e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 -80 0 0 {name=lCMAt lab=XA}
 C {lab_pin.sym} 1600 -20 0 0 {name=lCMAb lab=ZA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2080 -250 0 0 {name=MZB l=0.5u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -250 0 0 {name=MPZB l=0.26u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2220 -280 0 0 {name=lMPZBs lab=VDD}
+C {lab_pin.sym} 2180 -250 0 0 {name=lMPZBg lab=VBP}
+C {lab_pin.sym} 2220 -220 0 0 {name=lMPZBd lab=ZGB}
+C {lab_pin.sym} 2220 -250 0 0 {name=lMPZBb lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -150 0 0 {name=MZRB l=0.5u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2220 -180 0 0 {name=lMZRBd lab=ZGB}
+C {lab_pin.sym} 2180 -150 0 0 {name=lMZRBg lab=ZGB}
+C {lab_pin.sym} 2220 -120 0 0 {name=lMZRBs lab=OUTN}
+C {lab_pin.sym} 2220 -150 0 0 {name=lMZRBb lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 -250 0 0 {name=MZB l=0.5u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2100 -280 0 0 {name=lMZBd lab=ZB}
-C {lab_pin.sym} 2060 -250 0 0 {name=lMZBg lab=VDD}
+C {lab_pin.sym} 2060 -250 0 0 {name=lMZBg lab=ZGB}
 C {lab_pin.sym} 2100 -220 0 0 {name=lMZBs lab=OUTN}
 C {lab_pin.sym} 2100 -250 0 0 {name=lMZBb lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 2100 -50 0 0 {name=CMB model=cap_cmim w=17.07e-6 l=17.07e-6 m=1 spiceprefix=X}

@@ -48,10 +48,12 @@ the clean-clone run of .ci/run listed in docs/ci-budget.md.
 ## Second review of the plan
 
 Two cases found by reading the plan and the specification, each checked with the shortest run that shows it, and
-one (trim-drawn) found on the drawn first stage's extraction.
+one (trim-drawn) found on the drawn first stage's extraction, and one (ota-cold-supply) at a crossing of supply and
+temperature that no locked corner takes.
 
 | case | in our words | answered by | state |
 |---|---|---|---|
 | cubic-image | A cubic error in the I and Q paths turns a complex tone at f into one at -3f. For 4.125 MHz that product aliases to 3.625 MHz, outside the 3.75-4.25 MHz band, so no SNDR row at 4.125 MHz sees it. A tone near 4 MHz puts its product in band. | benches/cubic.sp (signoff sim cubic at each of the four corners, schematic, 2026-12-20; `signoff run` does not run it, as no row uses it): one half's stage 1 with its real loads takes an input charge at four DC levels through its input switches; the odd part of its transfer gives the -3f product of a -6 dBFS complex tone at -125 dBc at tt, which is at the simulator's accuracy (nothing that four points resolve; the input gain a1 reads 0.175), and -90 dBc at ss_cold, the worst of the four corners. It is a DC measure: dynamic errors of the OTA in the loop are not in it. The coefficient search includes a tone 48 kHz above 4 MHz in its worst case. The model takes a cubic coefficient from its own short block run at its corner (the cubic bench's 465 CPU-seconds at tt do not fit the model's minute; docs/notes/model-block-runs-cubic.md) and includes a tone within 80 kHz of 4 MHz in model_sndr's worst case. | the model's part: its worst case includes a tone 45 kHz above 4 MHz (bin 2071 of 8,192), and it takes a cubic coefficient from a static block run (OTA1's DC transfer inside stage 1's feedback, benches/model_ota.sp): -124.5 dBc at tt, but -137 dBc at ss_cold where the cubic bench reads -90 dBc, so the model does not yet see that corner's figure (listed: case-cubic-image) |
 | full-scale-shrink | A search that keeps the best -6 dBFS figure can pick a1/b1 near 1.45, where the output needs 1.45 times the input and the one-bit streams can carry at most 4/pi. The modulator then overloads below 0 dBFS, and its "-6 dBFS" tone flatters the SNDR. | python/baciq/search.py admits only points that convert a sustained 0 dBFS tone without overload over the +-3% spread; the chosen point (a1/b1 = 0.775) keeps about 2.5 dB of margin at 0 dBFS. No admitted point reaches 56 dB, which is the 56 dB row's first recorded attempt. | fixed |
 | trim-drawn | Off trim bits floated, passing charge through layout coupling; drawn steps lost their binary weights. | benches/trim_fe.sp on the extraction; rows trim_span_low/high, trim_step_max/min (docs/notes/layout-trim-off-bits.md) | met: -3.77 to -3.91%, +3.26 to +3.37%, steps 0.449-0.490% (extracted, 2026-12-21) |
+| ota-cold-supply | OTA1's nulling resistor, gated from VDD, shrank at ff, 1.32 V, -40 C: Phi1 margin 53.4 deg. | Replica-gated resistor; row ota_pm_ff_cold_hv, make ota-crossings (docs/notes/ota-phi1-rz-supply.md) | met: 58.78 deg there (schematic, signoff sim, 2026-12-21) |
