@@ -23,52 +23,52 @@ Figures of the schematic (transistor runs, one ngspice thread each), of the draw
 named, of the real-number model, and of the reference loop (Python). "The CI run" is a run of .ci/run on a clean
 clone beside the shared folder, with an empty HOME (`signoff run` of signoff/baciq.toml, every bench at tt,
 ss_cold, ss_hot and ff_hot, 8 mismatch samples where a row asks, and the planted faults; and of
-signoff/baciq_fe.toml, the drawn first stage): commit c583533, 2026-12-21, about 54 minutes on this project's
-eight-core machine, exit 0 (signoff/baciq.toml SIGNOFF OPEN with only model_sndr failing, signoff/baciq_fe.toml
-SIGNOFF PASS); the four whole modulator runs took 51.3 (ss_cold), 51.5 (tt), 52.1 (ff_hot) and 53.1 (ss_hot)
-CPU-minutes, and the whole sign-off 257 CPU-minutes (docs/ci-budget.md lists every run; every run took a third to
-a half of its time in the CI run of 3813a4b, unchanged benches too: the machine). signoff/pending lists every row
-not met or not built;
+signoff/baciq_fe.toml, the drawn first stage): commit 1ffa1c6, 2026-12-21 23:46 to 2026-12-22 01:00 UTC, about 73
+minutes on this project's eight-core machine, exit 0 (signoff/baciq.toml SIGNOFF OPEN with only model_sndr failing,
+signoff/baciq_fe.toml SIGNOFF PASS); the four whole modulator runs took 70.2 (tt), 70.3 (ss_cold), 70.7 (ff_hot)
+and 71.5 (ss_hot) CPU-minutes, and the whole sign-off 355 CPU-minutes (docs/ci-budget.md lists every run; the
+unchanged clock generator, comparator and flow runs took about twice their time in the CI run of c583533: the
+machine). signoff/pending lists every row not met or not built;
 docs/datasheet.md has the full table.
 
 | figure | limit | value | run, corner, source |
 |---|---|---|---|
-| transistor modulator SNDR, -6 dBFS tone at 4.125 MHz, 288 cycles, last 256 analysed (function_tt) | >= 40 dB | 45.50 dB at tt | modulator, schematic, the CI run |
-| transistor modulator tone | (-6 dBFS applied) | -8.140 dBFS at tt (-8.128 to -8.140 dBFS at the four corners) | same run |
-| supply power, VDD through the pad's 0.5 Ohm, analysed samples (power) | <= 4.5 mW | 2.88 mW at tt (2.24 mW ss_cold, 2.38 mW ss_hot, 3.52 mW ff_hot); references 11.3 uA each, bias pin 3.9 uW | same run |
-| modulator SNDR at every corner (function) | >= 40 dB | 45.50 dB tt, 51.78 dB ss_cold, 52.15 dB ss_hot, 54.58 dB ff_hot (one 256-sample record a corner: such a record's figure spreads by several dB, docs/notes/modulator-record-sensitivity.md) | modulator, schematic, same run |
-| modulator run time, one thread | <= 20 CPU-minutes a corner (plan) | 51.3-53.1 CPU-minutes a whole run (98.3-101.7 in the CI run of 3813a4b, where every run, unchanged benches too, took about twice as long; the step guard takes about 23% more Newton iterations) | the CI run (docs/ci-budget.md, docs/notes/modulator-run-time.md); missed |
-| drawn first stage: drc, lvs, pex; area | 0 errors, match | 0 errors, match; 603.4 x 381.5 um, 230,193 um2 | signoff run of signoff/baciq_fe.toml, extracted, 2026-12-21, and the CI run |
-| first-stage settling on the extraction (settle_fe) | <= 0.1% | 0.013% tt, 0.011% ss_cold, 0.012% ss_hot, 0.077% ff_hot | settle_fe, extracted, signoff run of signoff/baciq_fe.toml, 2026-12-21, and the CI run (docs/notes/layout-fe-settling.md) |
-| trim on the drawn first stage: Q/I path gain - 1 at codes 0 and 15, each step (trim_span_low, trim_span_high, trim_step_max, trim_step_min) | <= -3% and >= +3%; steps 0.3-0.5% (0.4% within a quarter) | -3.83% and +3.31% at tt (-3.77 to -3.91%, +3.26 to +3.37% over the corners); steps 0.455-0.480% at tt, 0.449-0.490% over the corners; code 8 -0.036% | trim_fe, extracted, same run (docs/notes/layout-trim-off-bits.md) |
-| OTA phase margin, DM, both phases (ota_pm) | >= 55 deg | 63.6 deg at tt; 62.2 deg at ff_hot, the worst of four corners (OTA1 in Phi1); 56.3 deg at the worst crossed corner (ss, 1.08 V, 85 C, bcs passives) | ota_stb, schematic, the CI run; make crossed (docs/notes/crossed-corners.md, before the OTAs' triode Miller zero) |
-| OTA phase margin, CM (ota_cm_pm) | >= 55 deg | 99.6 deg at tt; 96.3 deg at ss_cold, the worst | ota_stb, the CI run |
-| first-stage settling, sigma = -1 step (settling) | <= 0.1% extracted | 0.014% at tt; 0.035% at ff_hot, the worst of four corners | settle, schematic, the CI run; not extracted |
+| transistor modulator SNDR, -6 dBFS tone at 4.125 MHz, 288 cycles, last 256 analysed (function_tt) | >= 40 dB | 50.13 dB at tt | modulator, schematic, the CI run |
+| transistor modulator tone | (-6 dBFS applied) | -8.145 dBFS at tt (-8.135 to -8.145 dBFS at the four corners) | same run |
+| supply power, VDD through the pad's 0.5 Ohm, analysed samples (power) | <= 4.5 mW | 2.95 mW at tt (2.30 mW ss_cold, 2.44 mW ss_hot, 3.63 mW ff_hot); references 11.3 uA each, bias pin 3.9 uW | same run |
+| modulator SNDR at every corner (function) | >= 40 dB | 50.13 dB tt, 52.52 dB ss_cold, 53.32 dB ss_hot, 49.46 dB ff_hot (one 256-sample record a corner: such a record's figure spreads by several dB, docs/notes/modulator-record-sensitivity.md) | modulator, schematic, same run |
+| modulator run time, one thread | <= 20 CPU-minutes a corner (plan) | 70.2-71.5 CPU-minutes a whole run (51.3-53.1 in the CI run of c583533 and 98.3-101.7 in that of 3813a4b: unchanged benches' times move by factors of two between runs, the machine; the step guard takes about 23% more Newton iterations) | the CI run (docs/ci-budget.md, docs/notes/modulator-run-time.md); missed |
+| drawn first stage: drc, lvs, pex; area | 0 errors, match | 0 errors, match; 603.4 x 388.7 um, 234,537 um2 | signoff run of signoff/baciq_fe.toml, extracted, 2026-12-21, and the CI run |
+| first-stage settling on the extraction (settle_fe), sigma = -1 step, 0.367 V differential, OTA1's outputs inside their 0.14-0.36 V window | <= 0.1% | 0.013% tt, 0.0086% ss_cold, 0.0080% ss_hot, 0.060% ff_hot | settle_fe, extracted, signoff run of signoff/baciq_fe.toml, 2026-12-21, and the CI run (docs/notes/layout-fe-settling.md) |
+| trim on the drawn first stage: Q/I path gain - 1 at codes 0 and 15, each step (trim_span_low, trim_span_high, trim_step_max, trim_step_min) | <= -3% and >= +3%; steps 0.3-0.5% (0.4% within a quarter) | -3.83% and +3.31% at tt (-3.77 to -3.91%, +3.26 to +3.37% over the corners); steps 0.455-0.480% at tt, 0.449-0.490% over the corners, coarser than the specification's 0.4% and not all equal; code 8 -0.036% | trim_fe, extracted, same run (docs/notes/layout-trim-off-bits.md) |
+| OTA phase margin, DM, both phases (ota_pm; the project's row ota_pm_ff_cold_hv at ff, 1.32 V, -40 C) | >= 55 deg | 64.4 deg at tt; 62.9 deg at ff_hot, the worst of four corners (OTA1 in Phi1); 58.8 deg at ff, 1.32 V, -40 C with bcs passives, the worst of the crossings of supply and temperature and of the crossed corners run with the OTAs as they stand | ota_stb, schematic, the CI run; make ota-crossings and ota_stb at the crossed corners, signoff sim, 2026-12-21 (docs/notes/crossed-corners.md) |
+| OTA phase margin, CM (ota_cm_pm) | >= 55 deg | 99.8 deg at tt; 95.6 deg at ss_cold, the worst | ota_stb, the CI run |
+| first-stage settling, sigma = -1 step, 0.367 V differential, OTA1's outputs inside their window (settling) | <= 0.1% extracted | 0.016% at tt; 0.043% at ss_hot, the worst of four corners | settle, schematic, the CI run; not extracted |
 | select gap (project's row) | >= 1 ns | 1.64 ns at tt; 1.36 ns at ff_hot, the worst | clkgen, schematic, the CI run |
 | comparator decision at 1 mV (project's row) | <= 2 ns | 1.01 ns at tt; 1.62 ns at ss_hot, the worst | cmp, schematic, the CI run |
 | comparator offset, worst of 8 mismatch samples (project's row) | <= 10 mV | 5.97 mV at ff_hot; 4.2 mV at tt | cmpos, schematic, the CI run (8 samples a corner) |
 | trim steps to spare, worst of 8 samples (project's row) | >= 1 | 7 (code 8 best in every sample; pre-trim I/Q error -0.041 to +0.069%) | iqcap, schematic, the CI run |
 | first stage's cubic error, -3f product of a -6 dBFS complex tone | (none; for the model) | -125 dBc at tt (at the simulator's accuracy); -90 dBc at ss_cold, the worst of four corners | cubic, schematic (signoff sim, 2026-12-20, before the OTAs' triode Miller zero; now `make cubic`) |
-| SNDR at -6 dBFS, worst record (model_sndr) | >= 56 dB, model | 51.76 dB tt, 51.76 ss_cold, 51.18 ss_hot, 50.60 dB ff_hot (the worst); best of three recorded attempts 52.05 dB (reference loop) | model bench, nominal at each corner, the CI run; missed after three attempts (docs/notes/model-sndr-search.md) |
-| image rejection after trim, worst of 8 mismatch samples (model_image) | >= 54 dB, model | 67.14 dB (tt); 68.25 ss_cold, 67.48 ss_hot, 70.46 dB ff_hot; the trim search keeps code 8 in every sample | model bench, 8 samples at each corner, the CI run |
-| image rejection before trim (model_image_untrimmed, stretch) | (printed) | 67.14-78.95 dB over the samples and corners (equal to the trimmed figure: code 8 is the search's choice in every sample) | same runs |
-| image rejection after trim reaches 60 dB (model_image_60, stretch) | >= 60 dB | 67.14 dB worst | same runs |
-| swapped loop's SNDR over the frozen loop's, Table 1 mismatches (model_swap_advantage, stretch) | >= 6 dB | 3.73 dB tt, 5.06 ss_cold, 4.94 ss_hot, 4.58 dB ff_hot: missed (stretch) | model bench, nominal, the CI run |
-| tone, model (model_tone) and its agreement with the transistor run (goal tone_agreement_db) | <= 0.5 dB apart at tt | -8.188 dBFS against -8.140 dBFS: 0.048 dB | model bench and modulator at tt, the CI run |
-| model's tone at the designed gain (project's row model_gain; its capacitor-slip fault) | -8.21 dBFS +- 0.5 dB at tt | -8.188 dBFS; half A's DAC1 side typed 16.42 um for 14.62 um reads -9.13 dBFS and is caught | model bench at tt; the fault tests/faults/model_dac1_side.patch |
+| SNDR at -6 dBFS, worst record (model_sndr) | >= 56 dB, model | 51.67 dB tt, 51.99 ss_cold, 51.25 ss_hot, 50.82 dB ff_hot (the worst); best of three recorded attempts 52.05 dB (reference loop) | model bench, nominal at each corner, the CI run; missed after three attempts (docs/notes/model-sndr-search.md) |
+| image rejection after trim, worst of 8 mismatch samples (model_image) | >= 54 dB, model | 68.46 dB tt; 66.00 ss_cold (the worst), 66.96 ss_hot, 66.29 dB ff_hot; the trim search keeps code 8 in every sample | model bench, 8 samples at each corner, the CI run |
+| image rejection before trim (model_image_untrimmed, stretch) | (printed) | 66.00-77.82 dB over the samples and corners (equal to the trimmed figure: code 8 is the search's choice in every sample) | same runs |
+| image rejection after trim reaches 60 dB (model_image_60, stretch) | >= 60 dB | 66.00 dB worst | same runs |
+| swapped loop's SNDR over the frozen loop's, Table 1 mismatches (model_swap_advantage, stretch) | >= 6 dB | 4.01 dB tt, 4.31 ss_cold, 3.86 ss_hot, 4.25 dB ff_hot: missed (stretch) | model bench, nominal, the CI run |
+| tone, model (model_tone) and its agreement with the transistor run (goal tone_agreement_db) | <= 0.5 dB apart at tt | -8.189 dBFS against -8.145 dBFS: 0.044 dB | model bench and modulator at tt, the CI run |
+| model's tone at the designed gain (project's row model_gain; its capacitor-slip fault) | -8.21 dBFS +- 0.5 dB at tt | -8.189 dBFS; half A's DAC1 side typed 16.42 um for 14.62 um reads -9.13 dBFS and is caught | model bench at tt; the fault tests/faults/model_dac1_side.patch |
 | sequencer logic bench and reset test (logic_bench, logic_reset) | 0 failures, 0 unknown outputs | 0 of 49,152 checks failed and 0 unknown outputs, on the RTL and on the cell netlist; both sequencer faults caught | logic (Icarus), the CI run |
 | sequencer through the kit's OpenROAD flow, slow and fast corners, 5% derate (flow_*) | 0 violations, slack >= 0 | 0 violations; setup slack 14.71 ns (slow), hold slack 0.206 ns (fast); 38 cells | flow (ORFS, ihp-sg13g2), the CI run |
 | idle channel (TEST 11): largest in-band tone (project's row idle_tone) | <= -60 dBFS | -62.77 dBFS | make testmodes, transistor modulator, schematic, tt, 2026-12-21, before the trim's off-bit ties (docs/notes/test-modes.md) |
 | frozen roles with a DC input (TEST 01, 10): each half's gain and offset read back | gain a1/b1 = 0.775 | half A 0.781, half B 0.766; offsets 0 and 0.004 full scale | same runs |
 | comparator offset budget | | 10 mV (10 mV costs 0.6 dB of the worst record, 15 mV 1.6 dB) | python3 -m baciq.offset_budget (the swapped loop with offsets added, 12 records) |
 
-The spectrum of OUTI + j OUTQ at tt, the worst corner in the CI run (45.50 dB; the last 256 of 288 samples, periodic
-Hann window; schematic; drawn by python3 -m baciq.post_modulator in the CI run and copied here): the tone at
-+4.125 MHz, the noise shaped to a notch at +4 MHz, the in-band error at the band's edges. Beside it ss_cold
-(51.78 dB), the next worst.
+The spectrum of OUTI + j OUTQ at tt in the CI run (50.13 dB; the last 256 of 288 samples, periodic Hann window;
+schematic; drawn by python3 -m baciq.post_modulator in the CI run and copied here): the tone at +4.125 MHz, the
+noise shaped to a notch at +4 MHz, the in-band error at the band's edges. Beside it ff_hot (49.46 dB), the worst
+corner of that run.
 
 ![Spectrum of the transistor modulator at tt](docs/modulator_spectrum_tt.png)
-![Spectrum of the transistor modulator at ss_cold, the next worst](docs/modulator_spectrum_worst.png)
+![Spectrum of the transistor modulator at ff_hot, the worst corner](docs/modulator_spectrum_worst.png)
 
 Whole runs finish at every corner since the deck holds ngspice's time step short in the windows around each clock
 edge: ngspice cannot recover from one failed Newton attempt with the kit's OSDI transistors (it retries from the
@@ -80,7 +80,9 @@ switched plates (docs/notes/layout-fe-settling.md), and its trim spans -3.8% to 
 with each off bit's units held on VSS and every trim unit drawn alike (docs/notes/layout-trim-off-bits.md); the
 modulator still runs the schematic. The crossed
 corners (slow at high supply, fast at low supply, passives against transistors) were run once for every block's
-short bench: no block failed (docs/notes/crossed-corners.md).
+short bench with the blocks of 2026-12-20, and no block failed; the OTAs' loops as they stand were run again at
+those corners and at every crossing of supply and temperature with tt, ss and ff transistors (`make
+ota-crossings`), and hold 58.8 deg at worst (docs/notes/crossed-corners.md).
 
 The real-number model (model/: the swapped loop charge by charge, closed by the project's own sequencer RTL, in
 Icarus) takes its parameters from short block runs at its corner and mismatch sample (benches/model_*.sp: OTA gain,
@@ -100,9 +102,10 @@ model-curves`): SNDR against input amplitude, and image rejection against the tr
 `make modulator` builds the netlists and runs `signoff sim signoff/baciq.toml modulator --corner tt`. It prints
 sndr_db, tone_dbfs and power_mw (VDD through the pad's 0.5 Ohm), with the reference currents and the bias pin's power
 beside them, and leaves the spectrum as spectrum.png and spectrum.txt in build/modulator_tt/spec/modulator/tt. One
-run took 51.5 CPU-minutes on one thread at tt in the CI run of c583533 (100.4 in that of 3813a4b, where every run took
-about twice as long). Other make targets: `make cubic` (the first stage's
-cubic error at four corners), `make crossed` (every block's short bench at the crossed corners),
+run took 70.2 CPU-minutes on one thread at tt in the CI run of 1ffa1c6 (51.5 in that of c583533 and 100.4 in that of
+3813a4b: unchanged benches' times move by factors of two between runs). Other make targets: `make cubic` (the first stage's
+cubic error at four corners), `make crossed` (every block's short bench at the crossed corners), `make ota-crossings` (ota_stb at every
+crossing of supply and temperature),
 `make modulator-reltol` (the modulator at tt with reltol 1e-4, the check of the deck's tolerance: not run yet),
 `make layout` (the drawn first stage's GDS, its LVS schematic and the crossing check; part of `make`),
 `make testmodes` (the transistor modulator in TEST 11, 01 and 10: idle channel and each half's DC gain and offset;
@@ -150,12 +153,12 @@ sustained 0 dBFS tone without overload.
 
 | block | file | what it is |
 |---|---|---|
-| OTA1, OTA2 | xschem/baciq_ota1.sch, baciq_ota2.sch | fully differential two-stage Miller OTAs: NMOS input pair folded into PMOS cascodes, PMOS common-source second stage with a Miller capacitor and a triode-NMOS zero, switched-capacitor CMFB on the output and on the first stage |
+| OTA1, OTA2 | xschem/baciq_ota1.sch, baciq_ota2.sch | fully differential two-stage Miller OTAs: NMOS input pair folded into PMOS cascodes, PMOS common-source second stage with a Miller capacitor and a triode-NMOS zero (OTA1's gated from a diode replica on its output, so that it follows the transistors and not the supply; OTA2's from VDD), switched-capacitor CMFB on the output and on the first stage |
 | CMP | xschem/baciq_cmp.sch | StrongARM latch with PMOS inputs (16u/0.26u), a weak clocked tail with a strong one that joins on regeneration (offset within 10 mV over mismatch), and an SR latch |
 | SW | xschem/baciq_tg.sch | the unit transmission gate (NMOS 1u, PMOS 2u, L 0.13u); instances scale it with m |
 | BIAS | xschem/baciq_bias.sch | wide-swing cascoded mirrors from the 10 uA bench current |
 | CLKGEN | xschem/baciq_clkgen.sch (and baciq_g_half, baciq_g_latch, baciq_g_latchb) | non-overlapping phases from gate delays (318 transistors, no resistor or capacitor), the retiming latches of every select, the exchange and sign decoding, one complex gate and an inverter a switch pair |
-| TRIM | xschem/baciq_trim.sch | binary array of 2.14 fF cap_cmim units on the Q input capacitors, an off bit's units held on VSS (code 0-15: -3.40% to +2.98% of C_inI on the schematic, bench iqcap at tt; -3.83% to +3.31% drawn, bench trim_fe at tt) |
+| TRIM | xschem/baciq_trim.sch | binary array of 2.14 fF cap_cmim units on the Q input capacitors, an off bit's units held on VSS (code 0-15: -3.40% to +2.98% of C_inI on the schematic, 0.425% a step, bench iqcap at tt; drawn, -3.83% to +3.31% at tt, bench trim_fe, in steps of 0.455-0.480% that are coarser than the specification's 0.4% and not all equal) |
 | stage | spice/baciq_stage.spice | the switched-capacitor network around one OTA: the C_out/C_CP exchange and the one-bit DAC |
 | FE | spice/baciq_fe.spice | input capacitors fixed to I and Q, the input multiplexer, stage 1 of both halves |
 | FE layout | layout/baciq_fe.py | the first stage drawn with the kit's PCells and plain shapes (first cut): half A above the centre line, half B its mirror, I inputs from the top and Q from the bottom; layout/crossing_check.py traces the input nets on the GDS and fails on any I shape over a Q shape; signoff/baciq_fe.toml signs it off (drc, lvs, pex, settle_fe and trim_fe on the extraction) |
@@ -174,6 +177,7 @@ is docs/datasheet.md.
 
 model_sndr misses 56 dB after three recorded attempts (best 52.05 dB: this second-order one-bit loop does not reach
 it); the modulator does not yet run on the drawn first stage's extraction, and the first stage's layout is a first cut (whole capacitors, no shields, long summing-node
-wiring); the modulator's run time (51-53 CPU-minutes a corner in the CI run of c583533) is two and a half times its plan. Each stands in
+wiring); the modulator's run time (70-71 CPU-minutes a corner in the CI run of 1ffa1c6, 51-53 in that of c583533) is
+two and a half to three and a half times its plan. Each stands in
 signoff/pending with its reason and figure, with the project's own open cases (the model's settling formula, its
 cubic term at ss_cold, the image rows' blindness to the layout, the tolerance check).

@@ -18,8 +18,8 @@ also stands in signoff/pending where it concerns a row of the specification.
 | DR7 sqnr-headroom | `python3 -m baciq.search` (python/baciq/coefficients.toml): clipped states, four tone bins (one 48 kHz above 4 MHz), three phases, 16,384-sample records, the noise budget and a +-3% spread, admitting only points that convert a sustained 0 dBFS tone without overload. Best worst-record SNDR 52.05 dB at a1/b1 = 0.775, b2/(2 a2 b1) = 1 (reference loop, model arithmetic). | missed: 52.05 dB against the model row's 56 dB; first recorded attempt toward out-of-reach |
 | DR8 overload-recovery | The search's burst records: the chosen point returns within 1 dB of its SNDR 184 samples after a 0 dBFS burst and 212 after +3 dBFS; states clip at +-1.0 full scale; maximum stable amplitude 0.0 dBFS (reference loop). The model's case: tests/test_model_overload.py (both stages clipped at 0.22 V, 2,048-sample bursts at 0 and +3 dBFS, then -6 dBFS). | met in the reference loop and in the model: within 1 dB of its burst-free SNDR (53.43 dB) 256 samples after either burst (53.89 and 54.57 dB, 8 records), the resolution of that test |
 | DR9 exchange-noise | The model's noise term (benches/model_caps.sp and model_net.sp, .noise of each Phi1 network and of OTA1 and OTA2 in their Phi2 networks, an estimate; docs/notes/model-block-runs-noise.md) sums every sampled capacitor, the exchange among them. | estimate: 1.17 mV rms a sample and path at tt, about 57 input kT/C units (the plan's budget: about 7), OTA1's term about 46 of them; a white noise of that level alone sets 56.7 dB in band at -6 dBFS; the model carries it (model bench at tt, 2026-12-20) |
-| DR10 ci-time | The modulator's run time measured in each CI run (docs/notes/modulator-run-time.md); the budget of the whole sign-off in CPU-minutes, run by run, in docs/ci-budget.md (R10). | missed: whole runs finish at every corner and take 51.3-53.1 CPU-minutes each (the CI run of commit c583533, 2026-12-21), against the plan's 20; the whole .ci/run took about 54 minutes on eight cores |
-| DR11 output-window | a1 = 0.18 and a2 = 0.705 put the -6 dBFS states' 99.9th percentile at 0.55 and 0.53 full scale (0.22 V differential); OTA DC gain at the window's edges (0.14/0.36 V) 61.8 dB at ss_hot, benches/ota_stb.sp. | states met; the plan's 72 dB gain budget missed (61.8-65.5 dB; no locked row) |
+| DR10 ci-time | The modulator's run time measured in each CI run (docs/notes/modulator-run-time.md); the budget of the whole sign-off in CPU-minutes, run by run, in docs/ci-budget.md (R10). | missed: whole runs finish at every corner and take 70.2-71.5 CPU-minutes each (the CI run of commit 1ffa1c6, 2026-12-21/22; 51.3-53.1 in that of c583533), against the plan's 20; the whole .ci/run took about 73 minutes on eight cores |
+| DR11 output-window | a1 = 0.18 and a2 = 0.705 put the -6 dBFS states' 99.9th percentile at 0.55 and 0.53 full scale (0.22 V differential); OTA DC gain at the window's edges (0.14/0.36 V), benches/ota_stb.sp. | states met; the plan's 72 dB gain budget missed (OTA1 60.5 dB at ss_hot to 64.5 dB at ss_cold, OTA2 60.7-64.5 dB; ota_stb, the CI run of commit 1ffa1c6; no locked row) |
 | DR12 dac-levels | spice/baciq_stage.spice: each DAC plate swaps between VREFP and VREFN every sample; no plate is ever parked at a mid level. | met (by construction, read in the netlist) |
 | DR13 bias-headroom | xschem/baciq_bias.sch: wide-swing cascoded mirrors fed forward from IBIAS (no self-biased loop); each output 9.87-10.12 uA into an OTA's IBN at the four corners (hand run of the schematic). | met (hand run, schematic) |
 | DR14 cmfb-start | benches/modulator.sp starts from uic (no DC operating point) with the OTAs' outputs, summing nodes and CMFB control nodes at their targets and every floating capacitor plate at its level, and analyses only after 32 cycles; benches/settle.sp starts from uic and runs 24 warm-up periods, printing how far the CMFB still moves (cmfb_drift_mv). | met at tt (the modulator converts from the first analysed sample); settle's CMFB moves 0.11-0.28 mV in its last warm-up period at the four corners (signoff sim settle, 2026-12-20) |
@@ -32,17 +32,17 @@ the clean-clone run of .ci/run listed in docs/ci-budget.md.
 | finding | answered by | state |
 |---|---|---|
 | R1 timestep-stops | Short decks that reach a stop, one kind of device or setting swapped at a time, and ff_hot and tt runs logged time point by time point to their stops (docs/notes/modulator-timestep-too-small.md): every stop is the run's first failed Newton attempt, on a step of 0.2 ns or more across an edge the truncation-error control had not foreseen (the clock's rising edge taken a tenth of a 2 ns step after its breakpoint; the start of Phi1 after the clock generator's slow non-overlap ramp; a comparator regenerating from a small input); one failure ends the run because ngspice retries from the failed iterate, which the kit's OSDI transistors take as their voltages. The deck's step guard (benches/modulator.sp) holds the step under about 105 ps from 1 ns before to 4.5 ns after each clock edge. Rows function and function_tt. | met: whole runs finish at every corner, 45.50 dB tt, 51.78 dB ss_cold, 52.15 dB ss_hot, 54.58 dB ff_hot (the CI run of commit c583533, 2026-12-21; schematic; one 256-sample record a corner, docs/notes/modulator-record-sensitivity.md) |
-| R2 run-time | The clock generator at 318 transistors (804 before; no rppd, no cap_cmim; docs/notes/clkgen-gate-delays.md), the sequencer at four flip-flops (198 transistors, 292 before), the modulator at about 1,220 PSP transistors (1,780 before); reltol 2e-3 (29% fewer iterations than 1e-3), chgtol 1e-15 (26% more than the default), the step guard (23% more); docs/notes/modulator-run-time.md. | missed: 51.3-53.1 CPU-minutes a whole run at each corner (the CI run of commit c583533, docs/ci-budget.md; 98.3-101.7 in that of 3813a4b, where every run took about twice as long), against 20; the clock generator at 318 transistors is met (about 300 asked); listed (case-modulator-cpu) |
-| R3 supply-reading | VDD through the pad's 0.5 Ohm (benches/modulator.sp) with 500 pF of MOS decoupling owned by the IP (spice/baciq_mod.spice); power_mw is that source's current over the analysed samples. | met: 2.88 mW at tt (2.24-3.52 mW over the corners; the CI run of commit c583533), against 4.5 mW; the block runs at tt summed to about 2.9 mW (the CI run; schematic) |
+| R2 run-time | The clock generator at 318 transistors (804 before; no rppd, no cap_cmim; docs/notes/clkgen-gate-delays.md), the sequencer at four flip-flops (198 transistors, 292 before), the modulator at about 1,220 PSP transistors (1,780 before); reltol 2e-3 (29% fewer iterations than 1e-3), chgtol 1e-15 (26% more than the default), the step guard (23% more); docs/notes/modulator-run-time.md. | missed: 70.2-71.5 CPU-minutes a whole run at each corner (the CI run of commit 1ffa1c6, docs/ci-budget.md; 51.3-53.1 in that of c583533 and 98.3-101.7 in that of 3813a4b: unchanged benches' times move by factors of two between runs), against 20; the clock generator at 318 transistors is met (about 300 asked); listed (case-modulator-cpu) |
+| R3 supply-reading | VDD through the pad's 0.5 Ohm (benches/modulator.sp) with 500 pF of MOS decoupling owned by the IP (spice/baciq_mod.spice); power_mw is that source's current over the analysed samples. | met: 2.95 mW at tt (2.30-3.63 mW over the corners; the CI run of commit 1ffa1c6), against 4.5 mW; the block runs at tt summed to about 2.9 mW (the CI run; schematic) |
 | R4 power-tool-row | The power row is judged as any other: no 'tool:' row for it in signoff/pending, since the figure is the supply's own and positive. | done: power met at tt, no 'tool:' reason |
 | R5 solver-tolerance | `make modulator-reltol` runs the deck at tt with reltol 1e-4 in place of its 2e-3 (build/modulator_reltol). | pending: not run yet (about three times the deck's CPU time, several hours on one thread); the deck's tolerance stands unchecked against it |
 | R6 no-mismatch | Benches iqcap, capmm, cmpos, otaos with the kit's mismatch libraries, 8 fixed seeds at each corner, every unit its own instance (docs/notes/mismatch-draws.md); rows trim_cover (at least one trim step to spare) and cmp_offset (within 10 mV: python3 -m baciq.offset_budget, the swapped loop with comparator offsets added: +-10 mV keeps the worst record within 1 dB, 15 mV costs 1.6 dB), stretch rows printing the capacitor pairs' and OTA1's figures for the model. | met: trim_cover 7 steps to spare in all 32 samples (code 8 best in each); cmp_offset 5.97 mV worst (ff_hot) after the comparator's redesign, where the first comparator reached 26.4 mV; the CI run (8 samples a corner) |
-| R7 drawn-block-sign-off | layout/baciq_fe.py draws the first stage with the kit's PCells and plain shapes (`make layout`; docs/baciq_fe_layout.png, docs/notes/layout-fe-first-cut.md); signoff/baciq_fe.toml (kind analog, the locked baciq_fe.limits.toml included) holds its drc, lvs and pex, the layout fault tests/faults/fe_missing_cap_via.patch (caught by lvs) and its rows on the block alone, settle_fe (benches/settle_fe.sp) and the trim's span and steps (benches/trim_fe.sp) on the extraction; layout/crossing_check.py traces the I and Q input nets on the GDS and finds no overlap, and tests/test_layout_crossing.py plants a crossing that it catches. | partly met: drc clean, lvs matched, pex run, the layout fault caught, no crossing, settle_fe on the extraction 0.013% tt, 0.011% ss_cold, 0.012% ss_hot, 0.077% ff_hot, and the trim on the extraction within its rows (the CI run of commit c583533, 2026-12-21; docs/notes/layout-fe-settling.md, layout-trim-off-bits.md); still open: the first cut's capacitors are whole devices (common centroid only along a row), no shields, 251-281 fF of wiring on the summing nodes, ff_hot's settling margin thin (0.089% with the CMFB settled over 13 periods on the earlier cut), and baciq_fe is not yet a cell of signoff/baciq.toml, so the modulator has not run on the extraction (signoff/pending: fe-layout) |
-| R8 model-sndr-limit | Three recorded attempts (docs/notes/model-sndr-search.md): the coefficient search on the reference loop; the model at its worst corner; a search of the loop's coefficients with the OTAs' measured output range and the model's noise estimate. | missed: 52.05 dB (reference loop), 50.26 dB at ff_hot (model, nominal; 50.26-51.75 dB over the corners, signoff sim of the model bench at the four corners with 8 mismatch samples, 2026-12-20; 50.60-51.76 dB in the CI run of commit c583533), and the third attempt's figure in the note; listed with its best figure (signoff/pending) |
+| R7 drawn-block-sign-off | layout/baciq_fe.py draws the first stage with the kit's PCells and plain shapes (`make layout`; docs/baciq_fe_layout.png, docs/notes/layout-fe-first-cut.md); signoff/baciq_fe.toml (kind analog, the locked baciq_fe.limits.toml included) holds its drc, lvs and pex, the layout fault tests/faults/fe_missing_cap_via.patch (caught by lvs) and its rows on the block alone, settle_fe (benches/settle_fe.sp) and the trim's span and steps (benches/trim_fe.sp) on the extraction; layout/crossing_check.py traces the I and Q input nets on the GDS and finds no overlap, and tests/test_layout_crossing.py plants a crossing that it catches. | partly met: drc clean, lvs matched, pex run, the layout fault caught, no crossing, settle_fe on the extraction 0.013% tt, 0.0086% ss_cold, 0.0080% ss_hot, 0.060% ff_hot, and the trim on the extraction within its rows (the CI run of commit 1ffa1c6; docs/notes/layout-fe-settling.md, layout-trim-off-bits.md, ota-phi1-rz-supply.md); still open: the first cut's capacitors are whole devices (common centroid only along a row), no shields, 251-281 fF of wiring on the summing nodes, the first-stage CMFB's rest point moved by fractions of a femtofarad of wiring to the phase lines, and baciq_fe is not yet a cell of signoff/baciq.toml, so the modulator has not run on the extraction (signoff/pending: fe-layout) |
+| R8 model-sndr-limit | Three recorded attempts (docs/notes/model-sndr-search.md): the coefficient search on the reference loop; the model at its worst corner; a search of the loop's coefficients with the OTAs' measured output range and the model's noise estimate. | missed: 52.05 dB (reference loop), 50.26 dB at ff_hot (model, nominal; 50.26-51.75 dB over the corners, signoff sim of the model bench at the four corners with 8 mismatch samples, 2026-12-20; 50.82-51.99 dB in the CI run of commit 1ffa1c6), and the third attempt's figure in the note; listed with its best figure (signoff/pending) |
 | R9 model-fault-target | The project's row model_gain: the model's tone for the -6 dBFS input within 0.5 dB of the loop's designed gain (-8.21 dBFS) at tt alone; tests/faults/model_dac1_side.patch (half A's DAC1 side typed 16.42 um for 14.62 um in spice/baciq_fe.spice, whose sizes the model's block runs read) moves it. | met: -8.188 dBFS at tt; the fault reads -9.13 dBFS and is caught (signoff sim of the model in a patched copy, 2026-12-20; the CI run's fault pass) |
-| R10 cpu-budget | docs/ci-budget.md lists every run of the CI run's `signoff run` of both configurations with its minutes (python3 -m baciq.cpu_table); the cubic bench left the configuration for `make cubic`; settle is one run at a 250 ps maximum step (R11), ota_stb six sweeps (docs/notes/ota-stb-run-time.md), clkgen four samples at a 1 ns maximum step. | missed: in the CI run of commit c583533 (2026-12-21) the four whole modulator runs took 51.3-53.1 minutes each, everything else of signoff/baciq.toml 28.1 (the model's 36 runs 13.0 of them) and the drawn first stage's configuration 20.8: 257 in all against 200; the modulator alone is past it (case-modulator-cpu in signoff/pending) |
+| R10 cpu-budget | docs/ci-budget.md lists every run of the CI run's `signoff run` of both configurations with its minutes (python3 -m baciq.cpu_table); the cubic bench left the configuration for `make cubic`; settle is one run at a 250 ps maximum step (R11), ota_stb six sweeps (docs/notes/ota-stb-run-time.md), clkgen four samples at a 1 ns maximum step. | missed: in the CI run of commit 1ffa1c6 (2026-12-21/22) the four whole modulator runs took 70.2-71.5 minutes each, everything else of signoff/baciq.toml 45.7 (the model's runs 18.3 of them) and the drawn first stage's configuration 26.3: 355 in all against 200; the modulator alone is past it (case-modulator-cpu in signoff/pending) |
 | R11 settle-cost | benches/settle.sp: one transient with each step's Phi2 stretched, an explicit 250 ps maximum step (docs/notes/settle-one-run.md). | met: about 1 CPU-minute a corner (signoff sim settle, 2026-12-20; the CI run's figures in docs/ci-budget.md), against 3 |
-| R12 trim-search | python/baciq/image.py: the tester's search fits a straight line through the signed image error (the -f record's complex response at +f) at codes 0 and 15, takes the code nearest its zero and runs the codes around it, keeping the least measured leak; tests/test_image.py checks it on known lines and on the Python swapped loop with a 1.3% C_inQ error. | met: on the model every sample's search lands on code 8 (model_image 67.14 dB worst of 32 samples, tt; the CI run of commit c583533); on the drawn first stage's extraction a line through codes 0 and 15 crosses zero at code 8.05 (trim_fe); the search itself passes its tests |
+| R12 trim-search | python/baciq/image.py: the tester's search fits a straight line through the signed image error (the -f record's complex response at +f) at codes 0 and 15, takes the code nearest its zero and runs the codes around it, keeping the least measured leak; tests/test_image.py checks it on known lines and on the Python swapped loop with a 1.3% C_inQ error. | met: on the model every sample's search lands on code 8 (model_image 66.00 dB worst of 32 samples, ss_cold; the CI run of commit 1ffa1c6); on the drawn first stage's extraction a line through codes 0 and 15 crosses zero at code 8.05 (trim_fe); the search itself passes its tests |
 | R13 image-blind-to-layout | The model's input capacitors come from block runs through their real switches and trim arrays at every code (benches/model_caps.sp), on the schematic. | pending: baciq_fe is drawn but not a cell of signoff/baciq.toml, so the model's block runs do not read its extraction; the image rows see the kit's MIM mismatch and the schematic's wiring estimates only (case-image-extraction) |
 
 ## Second review of the plan

@@ -2,7 +2,14 @@
 
 The locked corners pair slow transistors with low supply and wcs passives, and fast transistors with high supply and
 bcs passives. The specification's limits hold over 1.08 to 1.32 V and -40 to 85 C, and the kit's passives vary on
-their own, so these crossings were run once, outside CI, before the corners count as closed:
+their own, so these crossings were run once, outside CI (`make crossed`):
+
+Left out of these six: fast transistors at 1.32 V and -40 C, typical transistors at either supply and either
+temperature extreme, and slow transistors at 1.32 V and 85 C. The runs below were made on 2026-12-20 with the OTAs
+of that day: their figures for ota_stb predate both the OTAs' triode-NMOS Miller zero (commit 1c6e729, which replaced
+the rppd nulling resistor) and OTA1's replica-gated nulling resistor (docs/notes/ota-phi1-rz-supply.md), and hold for
+neither. The OTAs' loops as they stand at every crossing of supply and temperature, and at these six, are in the
+last section, "ota_stb with the OTAs as they stand".
 
 | crossing | process | VDD | temp | res, cap, hbt |
 |---|---|---|---|---|
@@ -160,3 +167,28 @@ corners always pair ss with wcs passives (the larger Miller capacitor and nullin
 The split ota_stb runs took about 47 s each. The clock generator of commit 8cffa5d took 10-12 CPU-minutes a
 corner here; the redesigned one 1.7-2.1, about the share of 2 a bench and corner (architecture, section 6). Whole
 `make crossed`: about 80 CPU-minutes of ngspice, 30 minutes of wall time (13:54:53 to 14:24:23 UTC).
+
+## ota_stb with the OTAs as they stand
+
+OTA1 with its replica-gated nulling resistor (docs/notes/ota-phi1-rz-supply.md), OTA2 as before; schematic,
+signoff sim, one ngspice thread a run, 2026-12-21. Differential margins in the order OTA1 Phi1, OTA1 Phi2, OTA2
+Phi1, OTA2 Phi2 appear in each run's log; the least of the four and the least common-mode margin are listed.
+
+`make ota-crossings` (ota_stb on signoff/baciq.toml at tt, ss_hot and ff_hot, each with its corner's passives, at
+1.08 and 1.32 V and -40 and 85 C; build/ota_crossings, about 85 s of wall time on three threads):
+
+| process, passives | 1.08 V, -40 C | 1.32 V, -40 C | 1.08 V, 85 C | 1.32 V, 85 C |
+|---|---|---|---|---|
+| tt, typical | 63.53 | 62.46 | 66.24 | 66.45 |
+| ss, wcs | 66.63 (the locked ss_cold) | 65.45 | 70.23 (the locked ss_hot) | 69.41 |
+| ff, bcs | 58.80 | **58.78** (row ota_pm_ff_cold_hv) | 61.98 | 62.92 (the locked ff_hot) |
+
+Every least margin is OTA1's in Phi1; the least common-mode margin is 95.58 deg (ss, 1.08 V, -40 C). Before the
+replica-gated resistor (the OTA of commit d8aed92; signoff sim with the same corners and --at, the same day): 53.42 deg at ff,
+1.32 V, -40 C, 57.07 at ff, 1.08 V, -40 C and 57.16 at tt, 1.32 V, -40 C.
+
+The six crossings above (`signoff sim build/crossed/crossed.toml ota_stb -j 3`, the configuration that make crossed
+writes): ss_cold_hv 65.45, ff_hot_lv 61.98, ff_cold_lv 58.80, ss_hot_bcs 63.36, ss_cold_bcs 59.39, ff_hot_wcs
+69.31 deg; common mode at least 94.00 deg (ss_cold_bcs). The least margin of all these runs, and of the locked tt
+(64.39 deg), is 58.78 deg: OTA1 in Phi1 at ff, 1.32 V, -40 C with bcs passives.
+
