@@ -37,7 +37,7 @@ docs/datasheet.md has the full table.
 | transistor modulator tone | (-6 dBFS applied) | -8.145 dBFS at tt (-8.135 to -8.145 dBFS at the four corners) | same run |
 | supply power, VDD through the pad's 0.5 Ohm, analysed samples (power) | <= 4.5 mW | 2.95 mW at tt (2.30 mW ss_cold, 2.44 mW ss_hot, 3.63 mW ff_hot); references 11.3 uA each, bias pin 3.9 uW | same run |
 | modulator SNDR at every corner (function) | >= 40 dB | 50.13 dB tt, 52.52 dB ss_cold, 53.32 dB ss_hot, 49.46 dB ff_hot (one 256-sample record a corner: such a record's figure spreads by several dB, docs/notes/modulator-record-sensitivity.md) | modulator, schematic, same run |
-| modulator run time, one thread | <= 20 CPU-minutes a corner (plan) | 70.2-71.5 CPU-minutes a whole run (51.3-53.1 in the CI run of c583533 and 98.3-101.7 in that of 3813a4b: unchanged benches' times move by factors of two between runs, the machine; the step guard takes about 23% more Newton iterations) | the CI run (docs/ci-budget.md, docs/notes/modulator-run-time.md); missed |
+| modulator run time, one thread | <= 20 CPU-minutes a corner (plan) | 70.2-71.5 CPU-minutes a whole run (51.3-53.1 in the CI run of c583533 and 98.3-101.7 in that of 3813a4b: unchanged benches' times move by factors of two between runs, the machine; at tt, the OTA before and after that CI run's commit side by side: 73.8 and 74.3 minutes, docs/notes/ota-phi1-rz-supply.md; the step guard takes about 23% more Newton iterations) | the CI run (docs/ci-budget.md, docs/notes/modulator-run-time.md); missed |
 | drawn first stage: drc, lvs, pex; area | 0 errors, match | 0 errors, match; 603.4 x 388.7 um, 234,537 um2 | signoff run of signoff/baciq_fe.toml, extracted, 2026-12-21, and the CI run |
 | first-stage settling on the extraction (settle_fe), sigma = -1 step, 0.367 V differential, OTA1's outputs inside their 0.14-0.36 V window | <= 0.1% | 0.013% tt, 0.0086% ss_cold, 0.0080% ss_hot, 0.060% ff_hot | settle_fe, extracted, signoff run of signoff/baciq_fe.toml, 2026-12-21, and the CI run (docs/notes/layout-fe-settling.md) |
 | trim on the drawn first stage: Q/I path gain - 1 at codes 0 and 15, each step (trim_span_low, trim_span_high, trim_step_max, trim_step_min) | <= -3% and >= +3%; steps 0.3-0.5% (0.4% within a quarter) | -3.83% and +3.31% at tt (-3.77 to -3.91%, +3.26 to +3.37% over the corners); steps 0.455-0.480% at tt, 0.449-0.490% over the corners, coarser than the specification's 0.4% and not all equal; code 8 -0.036% | trim_fe, extracted, same run (docs/notes/layout-trim-off-bits.md) |

@@ -71,3 +71,11 @@ Extracted at ss_cold then: half A 0.0086%, half B 0.033% (3 warm-up periods), 0.
 | signoff run of signoff/baciq_fe.toml (extracted) | drc, lvs, pex PASS; settle_fe 0.013% tt, 0.0086% ss_cold, 0.0080% ss_hot, 0.060% ff_hot (0.013, 0.011, 0.012, 0.077% before); half B 0.0014, 0.033, 0.020, 0.026%; trim rows as before |
 
 The modulator's figures are those of the CI run (docs/ci-budget.md, README).
+
+**Run time.** The modulator's whole run took 70.2-71.5 minutes a corner in the CI run of 1ffa1c6, against 51.3-53.1
+in that of c583533. The same deck at tt with the OTA of commit d8aed92 and with this one, side by side on this
+machine (signoff sim, one thread each, started together at 00:49:36 UTC on 2026-12-22, beside the second half of
+that CI run and a later one; build/h16/rt_old, rt_new): 73.8 and 74.3 minutes of wall time (ps: 67.4 and 67.5
+CPU-minutes at 71 minutes), 84,278 and 84,331 time points; so the change costs about 0.7%, and the rest of the rise
+is the machine's. The same runs: SNDR 45.50 dB and 50.13 dB, power 2.879 and 2.952 mW (one 256-sample record each,
+docs/notes/modulator-record-sensitivity.md).
