@@ -213,7 +213,7 @@ and the output, its gate ZG set by a replica: MZR (0.7u/0.5u, a diode) carries 1
 the same output, so MZ has MZR's gate-source voltage at every output level, and Rz = (beta_MZR/beta_MZ)/gm_MZR, about 0.23/gm_MZR: it
 follows the mobility and threshold as gm does and not the supply. Rz at OUT = 0.25 V: 1.71 kOhm at tt, 1.59k ss_cold, 2.17k ss_hot,
 1.86k ff_hot, 1.33k at ff 1.32 V -40 C; at the window's edge, 0.36 V, about 11% more at ss_cold and ss_hot, where MPZ has
-0.1 V left. Gated from VDD instead, Rz fell to 0.93k at ff 1.32 V -40 C (Phi1 margin 53.4 deg there) and rose to 2.6k at ss_hot
+0.1 V left. MZR's 15 uA into each output (M7 sinks it too) lifts the output common mode by 4-8 mV (settle bench). Gated from VDD instead, Rz fell to 0.93k at ff 1.32 V -40 C (Phi1 margin 53.4 deg there) and rose to 2.6k at ss_hot
 (docs/notes/ota-phi1-rz-supply.md). At 6u, with half the overdrive, MZ settled the first stage more slowly at ss_hot. Rz above
 about 2.2k (tt) pulls the Phi1 crossover out faster than its zero adds phase (the margin falls by 12 deg from 2.0k to 2.7k at tt).
 A poly resistor here stopped the modulator run on 'timestep too small' (docs/notes/modulator-timestep-too-small.md). L = 0.5u, not

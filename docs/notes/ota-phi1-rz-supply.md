@@ -65,7 +65,7 @@ Extracted at ss_cold then: half A 0.0086%, half B 0.033% (3 warm-up periods), 0.
 | ota_pm_ff_cold_hv (ff, 1.32 V, -40 C) | 58.78 deg (OTA1 Phi1; crossover 325 MHz) |
 | make ota-crossings (12 crossings of tt, ss_hot, ff_hot with 1.08/1.32 V, -40/85 C) | least 58.78 deg (ff, 1.32 V, -40 C), then 58.80 (ff, 1.08 V, -40 C), 61.98 (ff, 1.08 V, 85 C), 62.46 (tt, 1.32 V, -40 C); CM least 95.58 |
 | ota_stb at the crossed corners of make crossed (build/crossed/crossed.toml) | least 58.80 deg (ff_cold_lv), 59.39 (ss_cold_bcs), 61.98 (ff_hot_lv), 63.36 (ss_hot_bcs), 65.45 (ss_cold_hv), 69.31 (ff_hot_wcs); CM least 94.00 (ss_cold_bcs) |
-| settle, the four corners | 0.016% tt, 0.023% ss_cold, 0.043% ss_hot, 0.032% ff_hot (0.014, 0.019, 0.028, 0.035% before) |
+| settle, the four corners | 0.016% tt, 0.023% ss_cold, 0.043% ss_hot, 0.032% ff_hot (0.014, 0.019, 0.028, 0.035% before); output common mode before the step 0.220, 0.234, 0.237, 0.199 V (0.214, 0.230, 0.232, 0.191 V before): MZR's 15 uA into each output, which M7 sinks too |
 | ota_stb's gain run (OUTP 0.36 V, OUTN 0.14 V), the CI run of 1ffa1c6 | OTA1's DC gain 63.35 tt, 64.51 ss_cold, 60.46 ss_hot, 61.53 dB ff_hot (61.56 at ss_hot and 61.94 at ff_hot before, signoff sim with --at, 2026-12-21): at the window's edge MPZ has about 0.1 V left at 1.08 V, so the replica loads the output a little |
 | model bench, nominal, the four corners | model_sndr 51.67 tt, 51.99 ss_cold, 51.25 ss_hot, 50.82 dB ff_hot (51.76, 51.76, 51.18, 50.60 dB on the committed OTA, same day) |
 | signoff run of signoff/baciq_fe.toml (extracted) | drc, lvs, pex PASS; settle_fe 0.013% tt, 0.0086% ss_cold, 0.0080% ss_hot, 0.060% ff_hot (0.013, 0.011, 0.012, 0.077% before); half B 0.0014, 0.033, 0.020, 0.026%; trim rows as before |
